@@ -5,9 +5,14 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: sim test unit signoff tables sizes ideal review-r6 clean
 
-# the whole modulator at typical, DC input at a quarter of full scale
+# the whole modulator at typical, DC input at a quarter of full scale. signoff's budget stops
+# the bench (its 172 us take 40 to 50 minutes), so the deck it leaves is then run to the end
+SIM_DIR := build/sim/dc
 sim:
-	signoff sim signoff/lovis.toml dc --corner tt --samples 0
+	-signoff sim signoff/lovis.toml dc --corner tt --samples 0 --out $(SIM_DIR)
+	cp $(SIM_DIR)/spice/.spiceinit $(SIM_DIR)/spec/dc/tt/
+	cd $(SIM_DIR)/spec/dc/tt && ngspice -b run.sp > full.log
+	$(PYTHON) -m measure.bitstream $(SIM_DIR)/spec/dc/tt/dc.dat
 
 test: unit signoff
 

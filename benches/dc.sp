@@ -1,14 +1,17 @@
 * Lovis whole modulator, DC input: bitstream mean and supply power
 .param vin_fs=0.25 vin_cm=0.25
+* gear, reltol 1e-4 and a 2 ns step limit (tran below): the settings that held at every corner
+* over the whole run; looser ones let ngspice's Newton steps diverge at some clock edge
+* (doc/notes/mod-newton-divergence.md)
 .option method=gear reltol=1e-4
 
 XDUT vdda 0 vddd 0 vinp vinn vrefp vrefn vcm clk pd dout rst lovis_mod
 
-* SUPPLIES
-* supplies ramp up in 200 ns: the operating point is then the all-off state
-VDDA vdda_s 0 PWL(0 0 200n {vdd})
+* SUPPLIES AND STEP HOLD
+* the supplies ramp up in 200 ns (the operating point is then the all-off state); a source that
+* drives nothing holds ngspice's step short through start-up: written by benches/dc_sources.py
+.include benches/dc_sources.inc
 RDDA vdda_s vdda 1
-VDDD vddd_s 0 PWL(0 0 200n {vddd})
 RDDD vddd_s vddd 1
 
 * INPUT: 0.3 V differential full scale, 1 kOhm a side

@@ -64,17 +64,13 @@ XB11 VDDD VSSD P1 B1_1 lovis_dly
 XB12 VDDD VSSD B1_1 P1L lovis_dly
 XP1C VDDD VSSD P1 P1L P1SN lovis_nor2
 XP1E VDDD VSSD P1SN P1S lovis_inv
-* time-out: TO rises about 30 ns after P1S and falls soon after it, so P1D comes even
-* without a decision, with D as it stands, and falls with P1S
-* slow pull-down: long channel, about 6 uA
-XTN TX P1S VSSD VSSD sg13_lv_nmos w=0.3u l=8u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-* fast reset while P1S is low
-XTP TX P1S VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* ramp cap: 30 ns to the inverter threshold
-XTC TX VSSD cap_cmim w=12u l=12u
-* long-channel inverter: a soft edge after the slow ramp
-XTRP TO TX VDDD VDDD sg13_lv_pmos w=0.6u l=2u ng=1 as=0.2p ad=0.2p ps=1.9u pd=1.9u
-XTRN TO TX VSSD VSSD sg13_lv_nmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* time-out: TO is SH1 three delay stages later (E1D's polarity), so P1D comes about 5 ns
+* after OTA1's shunt has released even without a decision (first P1 after reset, a metastable
+* comparator), with D as it stands; a delay line, not a ramp, so that no slow edge meets a fast
+* gate, and driven from SH1's strong driver, not from the last stage of E1D's chain
+XTO1 VDDD VSSD SH1 TO_1 lovis_dly
+XTO2 VDDD VSSD TO_1 TO_2 lovis_dly
+XTO3 VDDD VSSD TO_2 TO lovis_dly
 * P1D = P1S and E1D and (DONE or TO): it rises once OTA1's shunt has released and D is valid
 XPDPA P1DN P1S VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPDPB P1DN E1D VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -5,16 +5,20 @@
 * evaluation is held off while RST is high, so the StrongARM stays in reset
 XMRBP RSTB RST VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMRBN RSTB RST VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* nand: fast fall opens the reset switches, weak pull-up slows the reset edge
-XMCPA CKB CKC VDDD VDDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMCPB CKB RSTB VDDD VDDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* nand with equal edges. Every internal clock edge is fast: a slow edge into the fast latch
+* gates makes ngspice's Newton steps diverge (doc/notes/mod-newton-divergence.md). The kickback
+* of the fast edges lands on OTA2's output while OTA2 drives it (decision) or while its shunt
+* holds it at VCM (reset)
+XMCPA CKB CKC VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCPB CKB RSTB VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCNA CKB CKC NCK VSSD sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCNB NCK RSTB VSSD VSSD sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMKP CKBB CKB VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMKN CKBB CKB VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* long pull-down: the tail gate falls over about 1 ns, less kickback
+* unit inverter: the tail turns on in about 0.1 ns, so the regeneration starts right after a
+* fast edge
 XMTP CKT CKBB VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMTN CKT CKBB VSSD VSSD sg13_lv_nmos w=0.3u l=4u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMTN CKT CKBB VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * STRONGARM
 * tail switch: 170 uA of the pair at 0.3 V drop, ss_cold
@@ -28,16 +32,12 @@ XM4 O2 O1 X2 VDDD sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 * cross-coupled nmos, WL 1 um2 for matching
 XM5 O1 O2 VSSD VSSD sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM6 O2 O1 VSSD VSSD sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* reset switches: short, so little channel charge at the opening edge
-XMR1 O1 CKB R1 VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMR2 O2 CKB R2 VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMR3 X1 CKB R3 VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMR4 X2 CKB R4 VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-* always-on limiters: a few uA, reset discharge over about 5 ns, less kickback
-XML1 R1 VDDD VSSD VSSD sg13_lv_nmos w=0.3u l=4u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XML2 R2 VDDD VSSD VSSD sg13_lv_nmos w=0.3u l=4u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XML3 R3 VDDD VSSD VSSD sg13_lv_nmos w=0.3u l=4u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XML4 R4 VDDD VSSD VSSD sg13_lv_nmos w=0.3u l=4u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* reset switches: short, so little channel charge at the opening edge; straight to ground, so
+* O1 and O2 fall fast into the latch gates
+XMR1 O1 CKB VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMR2 O2 CKB VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMR3 X1 CKB VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMR4 X2 CKB VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * SET-RESET LATCH
 * O2 high sets Q (INP above INN); O1 or RST clears it

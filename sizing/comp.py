@@ -18,11 +18,6 @@ L_PAIR_UM = 0.4
 L_LATCH_N_UM = 0.5
 L_LATCH_P_UM = 0.26
 VSG_PAIR = 0.85          # 0.25 V inputs, tail near VDDD at ss_cold
-RESET_DISCHARGE_NS = 5.0
-RESET_NODE_FF = 20.0     # X or O node
-TAIL_GATE_FALL_NS = 1.0
-TAIL_GATE_FF = 5.0
-L_LIMIT_UM = 4.0
 
 # delays of the clock generator: chains of one long-channel inverter stage (lovis_dly). The
 # stage delay is from benches/clk.sp at tt with the first cut of these chains: five stages and
@@ -34,12 +29,10 @@ L_STAGE_UM = 2.0
 NONOVERLAP_TARGET_NS = 7.0   # 5 ns at ff_hot with margin, 10% to 10% of VDDD
 BOTTOM_PLATE_TARGET_NS = 3.0
 HOLD_TARGET_NS = 9.0         # shunt held while the OTA's internal supply recovers
-# time-out ramp: a 0.3/8 um nmos (about 6 uA at tt) discharges a cap_cmim to the threshold
-# of a long-channel inverter, about 0.8 V below VDDD with the node's own capacitance
-RAMP_UA = 6.0
-RAMP_SWING_V = 0.8
-TIMEOUT_TARGET_NS = 30.0
-CMIM_FF_UM2 = 1.5
+# time-out: P1D comes this long after OTA1's shunt releases when the comparator has not decided
+# (a ramp into an inverter was cheaper, but a slow edge into a fast gate makes ngspice's Newton
+# steps diverge: doc/notes/mod-newton-divergence.md)
+TIMEOUT_AFTER_SHUNT_NS = 6.0
 
 def table(corner):
     path = TABLES / f"gmid_{corner}.csv"
@@ -92,21 +85,13 @@ def size():
     rows.append(("comp XMT tail switch", w_tail, 0.13, 2,
                  f"{2 * i_pair * 1e6:.0f} uA of the pair at 0.3 V drop, ss_cold"))
 
-    # limiter current: node charge over the discharge time; a 4 um device carries half of 2 um's
-    i_limit = RESET_NODE_FF * 1e-15 * 1.08 / (RESET_DISCHARGE_NS * 1e-9)
-    per_um = lookup(slow, "nmos", 2.0, 0.9, "id_per_um") * 2.0 / L_LIMIT_UM
-    w_limit = max(0.3, round(i_limit / per_um, 1))
-    rows.append(("comp XML1-4 reset limiters", w_limit, L_LIMIT_UM, 1,
-                 f"{i_limit * 1e6:.1f} uA: {RESET_DISCHARGE_NS:.0f} ns reset edge, less kickback"))
     rows.append(("comp XMR1-4 reset switches", 0.3, 0.13, 1,
-                 "shortest and narrow: least channel charge at the opening edge"))
-
-    i_gate = TAIL_GATE_FF * 1e-15 * 1.08 / (TAIL_GATE_FALL_NS * 1e-9)
-    w_gate = max(0.3, round(i_gate / per_um, 1))
-    rows.append(("comp XMTN tail gate pull-down", w_gate, L_LIMIT_UM, 1,
-                 f"{i_gate * 1e6:.1f} uA into the tail gate: {TAIL_GATE_FALL_NS:.0f} ns edge, less kickback"))
-    rows.append(("comp XMCPA XMCPB nand pull-ups", 0.3, 1.0, 1,
-                 "weak: slow reset edge on CKB"))
+                 "shortest and narrow: least channel charge at the opening edge; straight to "
+                 "ground, so O1 and O2 reach the latch gates with fast edges"))
+    rows.append(("comp XMTN tail gate pull-down", 0.5, 0.13, 1,
+                 "unit inverter: the tail turns on with a fast edge, regeneration follows at once"))
+    rows.append(("comp XMCPA XMCPB nand pull-ups", 1.0, 0.13, 1,
+                 "nand with equal edges: every internal clock edge fast"))
     rows.append(("comp XMQ* XMB* set-reset latch", 1.5, 0.13, 1,
                  "pmos of the nor latch; O1 and O2 see equal loads"))
     rows.append(("comp XMDP XMEP output buffers", 2.0, 0.13, 2,
@@ -127,14 +112,10 @@ def size():
     rows.append(("dly XMN", 0.3, L_STAGE_UM, 1,
                  "long channel: slow, soft edge that ngspice follows in short steps"))
     rows.append(("dly XMP", 0.6, L_STAGE_UM, 1, "twice the nmos width for equal edges"))
-    cap_ff = RAMP_UA * TIMEOUT_TARGET_NS / RAMP_SWING_V
-    side = 0.5 * round(math.sqrt(cap_ff / CMIM_FF_UM2) / 0.5)
-    rows.append(("clkgen XTC time-out ramp cap", side, side, 1,
-                 f"{cap_ff:.0f} fF: {TIMEOUT_TARGET_NS:.0f} ns at {RAMP_UA:.0f} uA over {RAMP_SWING_V} V"))
-    rows.append(("clkgen XTN time-out pull-down", 0.3, 8.0, 1, f"about {RAMP_UA:.0f} uA at tt"))
-    rows.append(("clkgen XTRN time-out inverter", 0.3, 2.0, 1,
-                 "long channel: a soft edge after the slow ramp"))
-    rows.append(("clkgen XTRP time-out inverter", 0.6, 2.0, 1, "twice the nmos width"))
+    stages = 2 * math.ceil(TIMEOUT_AFTER_SHUNT_NS / STAGE_NS / 2)
+    rows.append(("clkgen lovis_dly stages, time-out chain", stages, L_STAGE_UM, 1,
+                 f"{stages} x {STAGE_NS} ns after the shunt releases: "
+                 f"{TIMEOUT_AFTER_SHUNT_NS:.0f} ns target, not inverting"))
     rows.append(("latch XMIN XMIP input switch", 0.5, 0.13, 1,
                  "overrides nothing: the feedback switch is open while it conducts"))
     rows.append(("comp XMVN1 XMVN2 completion nor pull-downs", 0.3, 0.5, 1,

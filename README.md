@@ -109,8 +109,9 @@ sampling), and CKC rises as soon as P2 is low: the comparator decides on OTA2's 
 has frozen, within about 2 ns. P1 and EN1 rise a non-overlap (five delay stages) after P2D has
 fallen. P1D (DAC1 onto Cs1's left plates) rises once two things have happened: the comparator
 has decided (its DONE output, a nor of the StrongARM's two outputs) and OTA1's shunt SH1 has
-released, about 10 ns after EN1. Without a decision, a time-out about 30 ns after P1 raises P1D
-with D as it stands. EN2 falls when P1D rises, and OTA2's shunt SH2 comes on about 10 ns later.
+released, about 10 ns after EN1. Without a decision (the first P1 after reset, or a metastable
+comparator), a time-out three delay stages after SH1 falls, about 5 ns after the shunt has
+released, raises P1D with D as it stands. EN2 falls when P1D rises, and OTA2's shunt SH2 comes on about 10 ns later.
 At the CLK fall the P1 side ends in the order P1, P1D (two delay stages later), EN1, and P2, P2D
 and EN2 rise a non-overlap after EN1 has fallen. Each OTA's idle shunt and CMFB tie (SH1, SH2)
 is its EN delayed by six stages on both edges: it stays on for about 10 ns after EN rises, so
@@ -130,11 +131,10 @@ the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 - `make sim` runs the whole modulator at typical with a DC input at a quarter of full scale
-  and prints the bitstream mean and the supply power. At present the bench's 3-minute budget
-  stops it first (see Results); its deck, left in `build/signoff/lovis/spec/dc/tt/`, runs to
-  the end with `ngspice -b run.sp` there, after copying `build/signoff/lovis/spice/.spiceinit`
-  beside it, in about 30 to 50 minutes, and
-  `python3 -m measure.bitstream build/signoff/lovis/spec/dc/tt/dc.dat` then prints the figures.
+  and prints the bitstream mean and the supply power. signoff's 1-minute budget for the bench
+  stops it first (see Results), so `make sim` then runs the deck that signoff left in
+  `build/sim/dc/spec/dc/tt/` to the end with ngspice, which takes 40 to 50 minutes, and reads
+  its record with `measure/bitstream.py`.
 - `make test` runs the unit tests, then `signoff run` on each configuration in `signoff/`.
 - `make sizes` makes the gm/ID, delay and switch tables at tt, ss_cold and ff_hot and prints
   every transistor size with its reason; the cells carry the same numbers (`tests/test_sizes.py`).

@@ -13,5 +13,7 @@ gates overshoot one after the other, and the iterate diverges into a NaN
 earlier.
 
 Fix: the delays are chains of long-channel inverters (lovis_dly), whose S-shaped edges make
-ngspice shorten its step before the next gate switches. Only the time-out keeps a ramp, with a
-long-channel inverter after it.
+ngspice shorten its step before the next gate switches. The time-out kept a ramp at first,
+with a long-channel inverter after it; in the first cycle after reset, where no decision comes,
+that ramp decides P1D, and runs with a 10 ns step limit stopped there. It is now three lovis_dly
+stages from SH1 as well (`comp-slow-clock-edges.md` has the same fault inside the comparator).

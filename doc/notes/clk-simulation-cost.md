@@ -7,8 +7,9 @@ stage switched at least twice a cycle, and each whole-modulator iteration evalua
 
 What changed:
 - P1D waits for the comparator's own completion (DONE, from a nor of its two outputs inside
-  lovis_comp) or, without a decision, for a time-out ramp about 30 ns after P1. The replica
-  comparator and its line are gone.
+  lovis_comp) or, without a decision, for a time-out about 5 ns after OTA1's shunt releases
+  (first a ramp about 30 ns after P1, now three delay stages from SH1). The replica comparator
+  and its line are gone.
 - Each delay is a chain of lovis_dly stages (one 0.3/2 um and 0.6/2 um inverter, about 1.6 ns):
   five for each non-overlap, two for each bottom-plate delay, six for each shunt hold. Single
   ramps were cheaper but stopped the modulator transient (`clk-ramp-timestep.md`).
@@ -22,7 +23,11 @@ What changed:
 
 The clock generator now has 172 transistors and the modulator 360. From the schematic, clk
 bench at tt (benches/clk.sp, `signoff sim`): least non-overlap 7.95 ns, shunt hold 9.7 ns,
-P1D 19.3 ns after D valid, clock-generator power 6.3 uW (7.97 uW before).
+P1D 19.3 ns after D valid, clock-generator power 6.3 uW (7.97 uW before). With the time-out
+chain and the comparator's fast edges (`comp-slow-clock-edges.md`) the clock generator has 174
+transistors, the comparator 41 and the modulator 358; clk bench (`signoff sim`, schematic) at
+tt/ss_cold/ff_hot: non-overlap 7.95/8.25/8.34 ns, shunt hold 9.72/10.09/10.33 ns, P1D
+19.96/20.57/21.01 ns after D valid, power 5.58/4.23/9.34 uW.
 
 Open: the whole-modulator transient still stops at settings that would make it fast enough
 (`mod-newton-divergence.md`).

@@ -14,3 +14,9 @@ works through a 0.3/4 um always-on limiter (about 5 ns discharge, with 245 ns of
 to spare). The peak fell to about 0.2 to 0.3 V on this bench. The charge per event is unchanged
 (8 to 17 fC); on OTA2's real output node, with its load and Miller capacitance, it is a
 proportionally smaller step.
+
+Later: the slowed edges were reversed (`comp-slow-clock-edges.md`): a slow edge into the latch's
+fast gates stopped the whole-modulator transient. Since the slowing left the charge per event
+unchanged and only lowered the peak on this bench's 20 kOhm stand-in, the fast edges put the
+same charge onto OTA2's output, which OTA2 drives at the decision and its shunt holds at VCM at
+the reset.

@@ -38,13 +38,64 @@ What was tried, each on 40 us of the dc deck at tt unless said (runs in build/, 
 | trtol 1, or reltol 1e-4 or 2e-4, with a 5 ns limit | 40 us run at tt, at 350 to 400 s (about 25 minutes for the 320 cycles) |
 | trapezoidal, reltol 2e-4, 5 ns, bypass, the breakpoints above | stops at 5.8 us, at the time-out's first P1D |
 
-Next: every path from a slow edge to a fast gate must sharpen in stages whose time constant is
-no shorter than the step ngspice takes there, or the step must be held short where gates
-switch. The remaining slow edges are the time-out ramp (it decides P1D in the first cycle after
-reset and after a slow decision) and BIAS_OK at ff_hot. Until the dc deck finishes at every
-corner, the bitstream rows stand in `signoff/pending`.
-
-With gear, reltol 1e-4 and a 2 ns limit, the committed circuit ran the whole 172 us dc deck at
+With gear, reltol 1e-4 and a 2 ns limit, the circuit of that first round ran the whole 172 us dc deck at
 tt, ss_cold and ff_hot and the transfer deck at three inputs without a stop, in 47 to 50 minutes
 each on a loaded machine (about 920 accepted timepoints and 4,600 Newton iterations a cycle).
 The settle bench needed a 0.5 ns limit in its fast-clock run to pass a clock edge at ss_cold.
+
+## Second round: slow edges removed, settings counted
+
+Read for this round: ngspice's OSDI load (`src/osdi/osdiload.c`, one stored public version of
+the ngspice sources). It hands the model the last Newton iterate as its previous solution; it
+has no branch that restarts from the last accepted timepoint. That fits what every stop shows:
+once one attempt has diverged, each retry with an eighth of the step starts from the diverged
+iterate and fails too, down to a step of about 1e-20 s. Whether ngspice's transient loop itself
+restores an earlier solution was not read.
+
+Changes made in the circuit (each in its own note):
+- the time-out is three delay stages from SH1, not a ramp (`clk-ramp-timestep.md`);
+- every internal clock edge of the comparator is fast (`comp-slow-clock-edges.md`);
+- the dc deck ramps the supplies in 2 ns segments and holds ngspice's step near 1 ns from 2 to
+  9 us with a source that has a corner every 4 ns and drives nothing but 1 MOhm
+  (`benches/dc_sources.py`): BIAS_OK's slow edge and the reset release then pass at every corner.
+
+Runs, 40 us of the dc deck at 0.25 FS with gear, a 10 ns step limit and reltol 1e-3 unless the
+row says otherwise (design runs in build/, several at once, not kept):
+
+| change or setting | result |
+|---|---|
+| time-out chain, supplies in 2 ns segments | stops at BIAS_OK's rise at tt and ss_cold (5.4 and 6.8 us); ff_hot runs 40 us |
+| the start-up step hold added | start-up passes at all three corners |
+| the same, whole 172 us runs | tt: stops 3.3 ns after a CLK fall in all four runs at three inputs (29.0 to 66.5 us), in the comparator's slow reset edge; ss_cold: 27.25 us, the comparator's slow tail edge; ff_hot: 35.8 us, where E1D's slow last delay stage drives an inverter and the P1D gate |
+| trapezoidal | logic nodes ring from point to point by 2 to 3 mV; stops at 24.8 and 25.3 us (ss_cold, ff_hot) |
+| trapezoidal, xmu 0.4 | stops at 9.3 us (ss_cold) and 21.3 us (tt, -0.5 FS) |
+| backward Euler (maxord 1) | stops at 7.5 us (ss_cold) |
+| reltol 2e-3 | stops at 24.8 us (tt) and 26.3 us (ss_cold) |
+| 20 ns step limit | stops at 25.8 us (ss_cold) |
+| 2 ns step limit | stops at 10.3 us (ss_cold) |
+| trtol 1 (truncation error seven times tighter) | stops at 19.25 us (ss_cold), at a CLK rise |
+| reltol 1e-4 | stops at 19.25 us (ss_cold), on the first step after a CLK rise that follows 250 ns of 10 ns steps; a floating-point trap stops it inside PSP with every logic node, VDDA and VDDD at 1e2 to 1e8 V |
+| reltol 3e-4 | ss_cold runs 40 us; 570 accepted timepoints a cycle |
+| reltol 5e-4, 3 ns limit | all three corners run 40 us; about 13 s a microsecond with eight runs at once, over 30 minutes for 172 us |
+| trtol 14 | tt runs 40 us in 222 s; other corners not tried |
+| bypass | the same iterations and timepoints: the OSDI devices are evaluated anyway |
+| vntol 1e-5, abstol 1e-10 | no change in iterations |
+| every logic gate at L = 0.5 um, edges of 0.3 to 0.5 ns | all three corners run 40 us, at the same cost; but the latch's gates on O1 and O2 then load the StrongARM by the latch's state, and the comparator kept its last decision against +-1 mV (clk bench). With those gates back at 0.13 um and two chains shared, ss_cold stops at 13.3 us, where E1D's long-channel stage drives the heavier gates with a 7 ns edge. Not kept |
+| the last stage of each delay chain a unit inverter | stops at 30.8 us (tt) and 20.5 us (ss_cold). Not kept |
+| comparator with fast internal edges, time-out from SH1 (this landing) | tt and ff_hot run 40 us; ss_cold and tt at -0.5 FS stop at 7.75 and 6.0 us, at the clock edge just after the reset's release; the saved nodes show only CLK and CB moving in the last accepted step, so the step that failed is the one in which C and the dozen gates behind it switch at once |
+
+What the stops have in common: one step of 0.2 ns or more in which a gate with a 0.1 ns edge,
+or a chain of such gates, switches. ngspice sizes each step from the truncation error of what
+has already moved, so the first step into a new edge is a long one. At reltol 1e-4 its steps
+near the clock edges are about 0.06 ns (16 accepted timepoints a nanosecond in the 30 ns after
+each clock edge, dc deck at tt), short enough; at 1e-3 they are about three times longer, and
+sooner or later some edge, at some corner, falls inside one step. ss_cold is the worst corner:
+at 1.08 V and -40 C the logic switches near threshold, where its gain is highest.
+
+What the settings that hold cost (dc deck at tt, gear, reltol 1e-4, 2 ns): about 930 accepted
+timepoints a cycle, of which about 220 are the 2 ns limit across the quiet 440 ns and the rest
+fall in the 30 ns after each clock edge, where the delay chains keep some gate switching. The
+cost goes with the number of gate edges in sequence after each clock edge, about ten
+timepoints each, times the number of transistors evaluated at each Newton iteration (about 1.6
+ms for the 358 of the modulator). A run that fits CI needs fewer edges in sequence and fewer
+transistors, not other settings.

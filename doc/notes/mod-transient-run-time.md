@@ -12,9 +12,20 @@ gates whose inputs cross their thresholds inside one long step, PSP overflows to
 ngspice cannot recover from it (`mod-newton-divergence.md`). The clock generator was rebuilt
 with 172 transistors (`clk-simulation-cost.md`), which makes each Newton iteration cheaper, but
 the step limit and tolerances that keep the iterations from diverging (gear, reltol 1e-4, a
-2 ns limit) still cost about ten times CI's budget a run, so CI stops the dc runs after
-3 minutes and the bitstream rows stand in `signoff/pending`.
+2 ns limit) still cost about ten times CI's budget a run, so CI stops the dc and transfer runs
+early (now after a minute) and the bitstream rows stand in `signoff/pending`.
 
 Tried on the dc deck, besides the clock generator: KLU, trapezoidal and gear integration,
 reltol 1e-3 to 1e-4, trtol, step limits of 2 to 20 ns, bypass, rshunt, pivtol and pivrel, merged
 unit capacitors, a supply ramp in 2 ns segments, and extra breakpoints after each clock edge.
+
+Second round (`mod-newton-divergence.md`, second part): the slow edges that remained in the
+clock generator and the comparator are gone, and the dc deck holds the step short through
+start-up. At reltol 1e-3 and a 10 ns limit, which would cost about 15 to 18 minutes a run,
+40 us runs still stop at some clock edge at ss_cold and, at some inputs, at tt; every looser or
+cheaper setting of the table stops too, and the settings that pass at all three corners over
+40 us (reltol 5e-4 with 3 ns, reltol 3e-4 with 10 ns) cost over 30 minutes a run. Counting shows
+where the time goes: about ten timepoints for each gate edge in sequence after a clock edge,
+and 1.6 ms of device evaluation a Newton iteration for the 358 transistors. A run that fits
+needs a clock generator and comparator with far fewer edges in sequence and fewer
+transistors, which is a redesign of those blocks.
