@@ -3,10 +3,18 @@
 
 * CLOCK INPUT
 XIC1 VDDD VSSD CLK CB lovis_inv
-* C fans out to three gates and three latches
-XIC2 VDDD VSSD CB C lovis_inv4
-* clock line wire load est.
-XCWC C VSSD cap_cmim w=2u l=2u
+* C and CB clock the three reset latches with fast, complementary edges: no overlap in which
+* two latches in a row are open at once
+XIC2 VDDD VSSD CB C lovis_inv
+* CS and CBS are C and CB again for the phase logic, each a unit inverter into a cap, so their
+* edges take about 0.5 ns and the gates behind them switch over several of ngspice's steps
+* rather than all inside one (doc/notes/mod-newton-divergence.md)
+XIS1 VDDD VSSD CB CS lovis_inv
+* about 40 fF with the wire to two gates
+XCCS CS VSSD cap_cmim w=5u l=5u
+XIS2 VDDD VSSD C CBS lovis_inv
+* about 100 fF with the wire to two gates
+XCCB CBS VSSD cap_cmim w=8u l=8u
 
 * RESET
 * RA = PD or not BIAS_OK sets every latch at once. BIAS_OK comes with a slow edge, which two
@@ -32,10 +40,10 @@ XL3 VDDD VSSD Q2 CB C RA RSTC RSTCB lovis_latch
 
 * P2 AND P2D
 * P2 = (CB and S2D) or RST: Cs1 tracks the input through reset
-XP2PA P2X CB VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XP2PA P2X CBS VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XP2PB P2X S2D VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XP2PC P2N RST P2X VDDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XP2NA P2N CB P2Y VSSD sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP2NA P2N CBS P2Y VSSD sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XP2NB P2Y S2D VSSD VSSD sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XP2NC P2N RST VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XP2D VDDD VSSD P2N P2 lovis_inv4
@@ -48,7 +56,7 @@ XP2G VDDD VSSD P2DN P2D lovis_inv4
 * COMPARATOR CLOCK
 * CKC rises once P2 has fallen and falls with CLK: the comparator decides on OTA2's output,
 * frozen by P2, while the simulator still takes the short steps of the clock edge
-XCK1 VDDD VSSD CB P2 CKC lovis_nor2
+XCK1 VDDD VSSD CBS P2 CKC lovis_nor2
 
 * P1, EN1 AND P1D
 * P1 rises five delay stages after P2D falls
@@ -57,7 +65,7 @@ XD12 VDDD VSSD D1_1 D1_2 lovis_dly
 XD13 VDDD VSSD D1_2 D1_3 lovis_dly
 XD14 VDDD VSSD D1_3 D1_4 lovis_dly
 XD15 VDDD VSSD D1_4 S1D lovis_dly
-XP1A VDDD VSSD C S1D RSTN P1N lovis_nand3
+XP1A VDDD VSSD CS S1D RSTN P1N lovis_nand3
 XP1B VDDD VSSD P1N P1 lovis_inv4
 * P1S is P1 stretched by two delay stages at its fall: P1D falls on it
 XB11 VDDD VSSD P1 B1_1 lovis_dly
@@ -111,11 +119,11 @@ XD25 VDDD VSSD D2_4 S2D lovis_dly
 * EN2 = (P2 or (C and not P1D)) and not RST: OTA2 drives the comparator until P1D
 XE2PA EN2N RSTN VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XE2PB E2X P2 VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XE2PC EN2N C E2X VDDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XE2PC EN2N CS E2X VDDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XE2PD EN2N P1DN E2X VDDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XE2NA EN2N RSTN E2Y VSSD sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XE2NB E2Y P2 VSSD VSSD sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XE2NC E2Y C E2Z VSSD sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XE2NC E2Y CS E2Z VSSD sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XE2ND E2Z P1DN VSSD VSSD sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XE2B VDDD VSSD EN2N EN2 lovis_inv4
 XE2C VDDD VSSD EN2 EN2B lovis_inv4
