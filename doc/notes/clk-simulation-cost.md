@@ -24,8 +24,9 @@ What changed:
 The clock generator now has 172 transistors and the modulator 360. From the schematic, clk
 bench at tt (benches/clk.sp, `signoff sim`): least non-overlap 7.95 ns, shunt hold 9.7 ns,
 P1D 19.3 ns after D valid, clock-generator power 6.3 uW (7.97 uW before). With the time-out
-chain and the comparator's fast edges (`comp-slow-clock-edges.md`) the clock generator has 174
-transistors, the comparator 41 and the modulator 358; clk bench (`signoff sim`, schematic) at
+chain, the comparator's fast edges (`comp-slow-clock-edges.md`) and the slow copies of the
+clock lines (`clk-latch-race.md`) the clock generator has 178 transistors, the comparator 41
+and the modulator 362; clk bench (`signoff sim`, schematic) at
 tt/ss_cold/ff_hot: non-overlap 7.95/8.25/8.34 ns, shunt hold 9.72/10.09/10.33 ns, P1D
 19.96/20.57/21.01 ns after D valid, power 5.58/4.23/9.34 uW.
 

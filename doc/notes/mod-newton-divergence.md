@@ -82,7 +82,8 @@ row says otherwise (design runs in build/, several at once, not kept):
 | vntol 1e-5, abstol 1e-10 | no change in iterations |
 | every logic gate at L = 0.5 um, edges of 0.3 to 0.5 ns | all three corners run 40 us, at the same cost; but the latch's gates on O1 and O2 then load the StrongARM by the latch's state, and the comparator kept its last decision against +-1 mV (clk bench). With those gates back at 0.13 um and two chains shared, ss_cold stops at 13.3 us, where E1D's long-channel stage drives the heavier gates with a 7 ns edge. Not kept |
 | the last stage of each delay chain a unit inverter | stops at 30.8 us (tt) and 20.5 us (ss_cold). Not kept |
-| comparator with fast internal edges, time-out from SH1 (this landing) | tt and ff_hot run 40 us; ss_cold and tt at -0.5 FS stop at 7.75 and 6.0 us, at the clock edge just after the reset's release; the saved nodes show only CLK and CB moving in the last accepted step, so the step that failed is the one in which C and the dozen gates behind it switch at once |
+| comparator with fast internal edges, time-out from SH1 | tt and ff_hot run 40 us; ss_cold and tt at -0.5 FS stop at 7.75 and 6.0 us, at the clock edge just after the reset's release; the saved nodes show only CLK and CB moving in the last accepted step, so the step that failed is the one in which C and the dozen gates behind it switch at once |
+| and slow copies of C and CB (unit inverter into a cap, about 0.5 ns edges) for the phase logic, fast C and CB kept for the reset latches (`clk-latch-race.md`); this landing | whole 172 us runs: tt at -0.5, 0, +0.5 and 0.25 FS all run through, about 1,130 s each with six runs at once, 315 accepted timepoints a cycle, 4.5 Newton iterations a timepoint tried, 28% of them rejected; ss_cold stops at 49.5 us, where a delay chain's slow last edge (S2D) reaches the P2 gate, and ff_hot at 50.8 us, in the comparator's regeneration (O1 and O2 rise together to 0.5 V, then part within one 0.1 ns step) |
 
 What the stops have in common: one step of 0.2 ns or more in which a gate with a 0.1 ns edge,
 or a chain of such gates, switches. ngspice sizes each step from the truncation error of what
@@ -99,3 +100,14 @@ cost goes with the number of gate edges in sequence after each clock edge, about
 timepoints each, times the number of transistors evaluated at each Newton iteration (about 1.6
 ms for the 358 of the modulator). A run that fits CI needs fewer edges in sequence and fewer
 transistors, not other settings.
+
+At reltol 1e-3 and a 10 ns limit these four tt runs held, and so the transfer bench was put
+into CI at those settings. CI's own run at +0.5 FS then stopped at 117.25 us, 2 ns after a CLK
+rise (a comparator decision), and two of three mismatch samples at tt stopped at 18.25 and
+24.5 us (design runs). The same deck and cells at the same corner run through or stop
+depending on small numerical differences (here the order of the netlist's lines and the
+sample's mismatch), so a run that held once proves little: the dc deck keeps gear, reltol 1e-4
+and a 2 ns limit, and CI stops it after a minute. Next: fewer gate edges in sequence after each
+clock edge and fewer transistors (a redesign of the clock generator and the comparator), and a
+slower regeneration (load on O1 and O2) and softer first stages after each delay chain's last
+slow edge, then whole runs at every corner and sample before any setting is trusted.

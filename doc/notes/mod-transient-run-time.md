@@ -29,3 +29,12 @@ where the time goes: about ten timepoints for each gate edge in sequence after a
 and 1.6 ms of device evaluation a Newton iteration for the 358 transistors. A run that fits
 needs a clock generator and comparator with far fewer edges in sequence and fewer
 transistors, which is a redesign of those blocks.
+
+Third step (this landing): with slow copies of the clock lines behind the phase logic
+(`clk-latch-race.md`), the dc deck at reltol 1e-3 and a 10 ns limit ran the whole 172 us at tt
+at four inputs, about 19 minutes a run with six at once (design runs). Put into CI at those
+settings, the transfer run at +0.5 FS stopped at 117 us, and two of three mismatch samples at
+tt stopped too (design runs), so the deck keeps the settings that hold and CI stops the dc and
+transfer benches after a minute. Even at 19 minutes, a 320-cycle run is over the 10 minutes
+aimed at, and nine of them (three corners, three mismatch samples, three transfer points) would
+not fit CI's time on 2 cores beside the rest.
