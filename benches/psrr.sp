@@ -143,6 +143,9 @@ RB2N vgp2 eb2n 1e8
 .nodeset v(outp1)=0.25 v(outn1)=0.25 v(outp2)=0.25 v(outn2)=0.25
 .nodeset v(xota1.xp)=0.43 v(xota1.xn)=0.43 v(xota2.xp)=0.32 v(xota2.xn)=0.32
 .nodeset v(vgp1)=0.25 v(vgn1)=0.25 v(vgp2)=0.25 v(vgn2)=0.25
+* the comparator's tail floats while it is held in reset: start it where the input pair holds it,
+* or at ss_cold the solver can land both OTAs off their intended point
+.nodeset v(xcmp.tail)=0.39
 
 .control
 set noaskquit

@@ -115,7 +115,10 @@ def measure(path, vddd, split):
     second = wake_window(data, vddd, split, t_end)
     bits_a = bits_after(data, vddd, first["t_rst"], REPEAT_BITS)
     bits_b = bits_after(data, vddd, second["t_rst"], REPEAT_BITS)
-    result = {name: first[name] for name in ("t_wake_us", "t_bias_ok_us", "t_rst_us", "t_bias_us")}
+    result = {name: first[name] for name in ("t_bias_ok_us", "t_rst_us", "t_bias_us")}
+    # every wake-up must meet the limit: the figure is the slower of the two
+    result["t_wake_us"] = max(first["t_wake_us"], second["t_wake_us"])
+    result["t_wake1_us"] = first["t_wake_us"]
     result["t_wake2_us"] = second["t_wake_us"]
     result["repeat_diff_bits"] = int(np.sum(bits_a != bits_b))
     result["cm1_final_mv"], result["cm2_final_mv"] = first["cm_final_mv"]

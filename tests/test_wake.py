@@ -12,7 +12,8 @@ PD2, OK2, RST2 = 21.1e-6, 22.1e-6, 23.25e-6 + 2e-9
 STOP = 36e-6
 
 
-def record(path, cm1_bad_until=RST1 + 1.1 * T, vbp_settle=2.6e-6, flip_bits=3, cm1_drift=0.0, cm2_static=0.0):
+def record(path, cm1_bad_until=RST1 + 1.1 * T, vbp_settle=2.6e-6, flip_bits=3, cm1_drift=0.0, cm2_static=0.0,
+           vbp_settle2=None):
     t = w.time_grid(STOP, step=2e-9)
     clk = w.clock(t)
     pd = np.where((t < PD1) | ((t >= 17e-6) & (t < PD2)), w.VDDD, 0.0)
@@ -20,7 +21,8 @@ def record(path, cm1_bad_until=RST1 + 1.1 * T, vbp_settle=2.6e-6, flip_bits=3, c
     ok = np.where(((t >= OK1) & (t < 17e-6)) | (t >= OK2), w.VDDD, 0.0)
     # VBP: 50 mV off until vbp_settle, then exactly settled
     vbp = np.where(t < vbp_settle, 0.55, 0.6)
-    vbp = np.where((t > 17e-6) & (t < vbp_settle + 20e-6), 0.55, vbp)
+    second = vbp_settle if vbp_settle2 is None else vbp_settle2
+    vbp = np.where((t > 17e-6) & (t < second + 20e-6), 0.55, vbp)
     p1 = np.where(clk > 0, w.VDDD, 0.0)
     p2 = w.VDDD - p1
     cm1 = np.where(t < cm1_bad_until, 0.02, 0.0) + cm1_drift * t / STOP
@@ -62,6 +64,29 @@ def test_slow_bias_sets_wake(tmp_path):
     result = wake.measure(tmp_path / "w.dat", w.VDDD, SPLIT)
     first_rise_after = 5.25e-6
     assert result["t_wake_us"] == pytest.approx((first_rise_after - PD1) * 1e6, abs=0.01)
+
+
+def test_slower_second_wake_up_sets_the_figure(tmp_path):
+    # the bias settles late only after the second release: that wake-up is the figure
+    record(tmp_path / "w.dat", vbp_settle2=5.0e-6)
+    result = wake.measure(tmp_path / "w.dat", w.VDDD, SPLIT)
+    first = (RST1 - 2e-9 + 1.5 * T - PD1) * 1e6
+    second = (25.25e-6 - PD2) * 1e6
+    assert result["t_wake1_us"] == pytest.approx(first, abs=0.01)
+    assert result["t_wake2_us"] == pytest.approx(second, abs=0.01)
+    assert result["t_wake_us"] == pytest.approx(second, abs=0.01)
+
+
+def test_slower_first_wake_up_sets_the_figure(tmp_path):
+    # the same delay after the first release only
+    record(tmp_path / "w.dat", vbp_settle=5.0e-6, vbp_settle2=2.6e-6)
+    result = wake.measure(tmp_path / "w.dat", w.VDDD, SPLIT)
+    first = (5.25e-6 - PD1) * 1e6
+    # no common-mode error after the second release: the first P1 after it ends the wake-up
+    second = (RST2 - 2e-9 + T - PD2) * 1e6
+    assert result["t_wake1_us"] == pytest.approx(first, abs=0.01)
+    assert result["t_wake2_us"] == pytest.approx(second, abs=0.01)
+    assert result["t_wake_us"] == pytest.approx(first, abs=0.01)
 
 
 def test_repeat_bits_counted(tmp_path):

@@ -33,20 +33,20 @@ built. Each figure names the bench of `signoff/lovis.toml` and the corner that m
 
 | row (limit) | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| OTA1 differential phase margin (>= 45 deg) | stab.pm_dm1_deg | 62.1 | 60.2 | 61.7 | stab |
-| OTA1 CMFB phase margin (>= 45 deg) | stab.pm_cm1_deg | 114.5 | 120.9 | 122.6 | stab |
-| OTA2 differential phase margin (>= 45 deg) | stab.pm_dm2_deg | 82.4 | 84.5 | 84.5 | stab |
-| OTA2 CMFB phase margin (>= 45 deg) | stab.pm_cm2_deg | 107.7 | 106.1 | 110.5 | stab |
+| OTA1 differential phase margin (>= 45 deg) | stab.pm_dm1_deg | 62.1 | 57.7 | 61.7 | stab |
+| OTA1 CMFB phase margin (>= 45 deg) | stab.pm_cm1_deg | 114.5 | 125.1 | 122.6 | stab |
+| OTA2 differential phase margin (>= 45 deg) | stab.pm_dm2_deg | 82.4 | 82.8 | 84.5 | stab |
+| OTA2 CMFB phase margin (>= 45 deg) | stab.pm_cm2_deg | 107.7 | 106.3 | 110.5 | stab |
 | bias start-up after a 100 us ramp (<= 10 us) | startup.t_start_us | 0 | 0 | 0 | startup |
 | power-down current, VDDA (<= 2 uA) | pd.ipd_ua | 0.0034 | 0.0003 | 0.140 | pd |
-| wake-up from PD's fall (<= 10 us) | wake.t_wake_us | 2.65 | 2.65 | **11.9** | wake |
-| first-integrator settling at 220 ns (<= 0.5%) | settle.err_pct | 0.0045 | 0.045 | **0.608** | settle |
+| wake-up from PD's fall, slower of two (<= 10 us) | wake.t_wake_us | 2.65 | 2.65 | **11.9** (9.40 for the first) | wake |
+| first-integrator settling at 220 ns (<= 0.5%) | settle.err_pct | 0.232 | 0.356 | 0.426 | settle |
 | OTA PSRR at 10 kHz, nominal (>= 50 dB) | psrr.psrr_db | 98.3 | 79.9 | 116.9 | psrr |
 | OTA PSRR, worst of 10 mismatch samples (>= 50 dB) | psrr.psrr_db | 30 samples over the three corners: 56.0 at the worst | | | psrr |
-| bitstream mean error at 0.25 FS (+-0.02) | dc.mean_err | **not finished in CI**; -0.0033 in a design run | **not in CI**; -0.0033 | **not in CI**; -0.010 | dc |
-| the same, 3 mismatch samples at tt | dc.mean_err | **not finished** | | | dc |
+| bitstream mean error at 0.25 FS (+-0.02) | dc.mean_err | **not finished in CI**; -0.0033 in a design run | **not in CI**; -0.0033 (previous cells) | **not in CI**; -0.010 (previous cells) | dc |
+| the same, 3 mismatch samples at tt | dc.mean_err | **not finished**; not run to the end outside CI | | | dc |
 | transfer at -0.5, 0, +0.5 FS (+-0.02) | transfer.mean_err | **not finished in CI**; -0.0067, 0, 0 in design runs | | | transfer |
-| supply power (<= 130 uW) | dc.power_uw | **not finished in CI**; 48.2 in a design run | (34.0) | (67.3) | dc |
+| supply power (<= 130 uW) | dc.power_uw | **not finished in CI**; 47.8 in a design run | (34.0, previous cells) | (67.3, previous cells) | dc |
 | peak SNDR, model (>= 68 dB) | model.peak_sndr_db | model not built | | | |
 | model against transistors (+-0.015) | agree.mean_diff | model not built | | | |
 | decimator rows | dec_tb, dec_flow | decimator not built | | | |
@@ -58,25 +58,27 @@ The project's own rows, from the design review:
 | bias settled after PD (<= 5 us, the plan's budget) | bias.t_wake_us | 2.34 | 3.08 | 2.11 | bias |
 | BIAS_OK in a supply ramp, output current (>= 80%) | startup.i_at_ok_pct | 89.9 | 90.4 | 89.6 | startup |
 | BIAS_OK after PD, output current (>= 80%) | bias.i_at_ok_pct | 91.7 | 91.9 | 88.3 | bias |
-| two wake-ups, differing bits of the first 20 (0) | wake.repeat_diff_bits | 0 | 0 | 0 | wake |
+| two wake-ups, differing bits of the first 20 (0) | wake.repeat_diff_bits | 0 | 0 | **1** | wake |
 | least non-overlap (>= 5 ns) | clk.nonoverlap_ns | 7.95 | 8.25 | 8.34 | clk |
 | shunt and CMFB tie held after EN (>= 5 ns) | clk.shunt_hold_ns | 9.72 | 10.09 | 10.33 | clk |
-| P1D after D valid (> 0 ns) | clk.p1d_after_d_ns | 19.3 | 19.8 | 20.4 | clk |
+| P1D after D valid (> 0 ns) | clk.p1d_after_d_ns | 20.0 | 20.6 | 21.0 | clk |
 
 Figures in bold miss their limit or were not measured. The whole-modulator DC and transfer
-transients (320 cycles, 172 us) do not finish in CI's budget, so CI stops them after
-3 minutes and the bitstream-mean and power rows stand in `signoff/pending`; this is the main
-open problem. The faster simulator settings tried stop the run: ngspice's Newton steps diverge
-through chains of switching gates into a NaN inside the PSP model
-(`doc/notes/mod-newton-divergence.md`). The settings that hold (gear, reltol 1e-4, a 2 ns
-step limit) cost 47 to 50 minutes a run on a loaded machine, about 920 accepted timepoints a
-cycle. Design runs of the dc and transfer decks with the committed cells and those settings
-(schematic, outside CI, not sign-off figures, six at once beside a CI run) all finished: the
-bitstream mean error at 0.25 FS is -0.0033 at tt and ss_cold and -0.010 at ff_hot, the
-transfer errors at -0.5, 0 and +0.5 FS are -0.0067, 0 and 0 at tt, and the supply power is
-48.2 uW at tt (34.0 and 67.3 uW at ss_cold and ff_hot). RST is released 5.75, 7.25 and 4.25 us
-into the run. The mismatch samples were not run outside CI. The settle bench limits its step to 0.5 ns in the
-fast-clock run: with 1 ns it stopped at ss_cold at a clock edge in the same way.
+transients (320 cycles, 172 us) do not finish in CI's budget, so CI stops them after a minute
+and the bitstream-mean and power rows stand in `signoff/pending`; this is the main open
+problem. ngspice's Newton steps diverge into a NaN inside the PSP model whenever a gate, or a
+chain of gates, switches within one long step, and ngspice cannot recover from the NaN
+(`doc/notes/mod-newton-divergence.md`). This landing removed the slow edges left in the clock
+generator and the comparator and holds the step short through start-up; with that, design runs
+of the dc deck at reltol 1e-3 and a 10 ns limit (about 19 minutes each, six at once) ran the
+whole 172 us at tt at four inputs: bitstream mean error -0.0033 at 0.25 FS, -0.0067, 0 and 0 at
+-0.5, 0 and +0.5 FS, 47.8 uW from both supplies. But the same settings stopped at about 50 us
+at ss_cold and ff_hot, in two of three mismatch samples at tt, and in a CI run at +0.5 FS, so
+the deck keeps gear, reltol 1e-4 and a 2 ns limit, which held at every corner for the previous
+landing's cells (mean errors -0.0033, -0.0033 and -0.010 at tt, ss_cold and ff_hot) and costs
+40 to 50 minutes a run. All these are schematic figures from runs outside CI, not sign-off
+figures. The settle bench limits its step to 0.5 ns in the fast-clock run: with 1 ns it stopped
+at ss_cold at a clock edge in the same way.
 
 Every figure in the tables without another note is from the schematic, in the CI run of
 2026-12-23 (`.ci/run` on a clean clone with an empty HOME, 18 minutes on 8 cores, ending
@@ -147,10 +149,10 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | bench | what it runs | figures | wall time at tt in CI (eight runs at once on 8 cores) |
 |---|---|---|---|
-| dc | whole modulator, DC input at 0.25 FS, 320 cycles after RST's release; prints its accepted timepoints a cycle | dc.mean_err, dc.power_uw | 47 to 50 min in design runs (stopped after 3 in CI) |
+| dc | whole modulator, DC input at 0.25 FS, 320 cycles after RST's release, start-up step hold and supply ramp from `benches/dc_sources.py`; prints its accepted timepoints a cycle | dc.mean_err, dc.power_uw | 40 to 50 min in design runs at its settings; about 19 min at reltol 1e-3, which does not hold (stopped after 1 in CI) |
 | transfer | the dc deck at -0.5, 0 and +0.5 FS | transfer.mean_err | as dc |
 | settle | whole modulator, first P1 after reset, largest DAC step (0.5 ns step limit), then the same with a 10 times slower clock for the final value | settle.err_pct | 6.5 min |
-| wake | whole modulator, PD released twice with the clock running | wake.t_wake_us, BIAS_OK and RST times, CM errors, repeat_diff_bits | 8.5 min |
+| wake | whole modulator, PD released twice with the clock running | wake.t_wake_us (the slower wake-up), both wake-up times, BIAS_OK and RST times, CM errors, repeat_diff_bits | 8.5 min |
 | pd | whole modulator held in power-down, clock running | pd.ipd_ua | 46 s |
 | stab | each OTA in its integrating phase, Tian-style loop breaking | stab.pm_*, GBW, DC gain | 6 s |
 | psrr | both OTAs in their integrating configuration, CMFB reset as its switched-capacitor resistor | psrr.psrr_db | 1 s a run |

@@ -8,20 +8,20 @@ from a model.
 
 | finding | run that answers it | result | corners run |
 |---|---|---|---|
-| R1 OTA switched by its bias gates | `settle`: first integrator inside the whole modulator (real bias, clock generator, supply switches, switches, loads), first P1 after reset, input at +FS against DAC1 at -FS (the largest step), OTA1 turned on at the phase start | error 220 ns after P1 rises: 0.0045% (tt), 0.045% (ss_cold), 0.608% (ff_hot, misses 0.5%) | tt, ss_cold, ff_hot |
-| R2 CMFB switches and reference | `stab`: CMFB loop margins; `wake`: output CM of each OTA at the end of each active phase | CMFB margins 114/121/123 deg (OTA1) and 108/106/111 deg (OTA2) at tt/ss_cold/ff_hot. Output CM at phase end: OTA1 -9/-42/-39 mV, OTA2 -27/-65/-111 mV from VCM: the CM reference (VCMB) does not track the second stage, still open | tt, ss_cold, ff_hot |
-| R3 comparator fires during DAC2 | `clk`: least non-overlap over every pair and edge after release, P1D after D valid; CKC rises once P2 has fallen | least non-overlap 7.95/8.25/8.34 ns at tt/ss_cold/ff_hot; CKC about 0.6 ns after the CLK rise, after P2's fall; P1D 19.3/19.8/20.4 ns after D valid. The whole-modulator transients (`dc`, `transfer`) do not finish in their CI budget; design runs outside CI converted at every corner (dc mean error -0.0033/-0.0033/-0.010, transfer -0.0067/0/0 at tt) | tt, ss_cold, ff_hot |
-| R4 reset released before the bias is up | `startup` (BIAS_OK in a 100 us supply ramp), `bias` (after PD), `wake` (BIAS_OK and RST times, two wake-ups) | BIAS_OK rises at 89.9/90.4/89.6% of the output current in a ramp and at 91.7/91.9/88.3% after PD; after PD's fall BIAS_OK comes at 1.00/1.51/0.63 us and RST is released at 1.15/1.65/0.65 us; the two wake-ups give the same first 20 bits at every corner (row wake_repeat) | tt, ss_cold, ff_hot |
+| R1 OTA switched by its bias gates | `settle`: first integrator inside the whole modulator (real bias, clock generator, supply switches, switches, loads), first P1 after reset, input at +FS against DAC1 at -FS (the largest step), OTA1 turned on at the phase start | error 220 ns after P1 rises: 0.232% (tt), 0.356% (ss_cold), 0.426% (ff_hot); met, but only for this case: the output still rings by about 0.5 mV near 220 ns, and the harder case of review finding W3 (the largest state with the largest opposite step) is not built yet | tt, ss_cold, ff_hot |
+| R2 CMFB switches and reference | `stab`: CMFB loop margins; `wake`: output CM of each OTA at the end of each active phase | CMFB margins 114/125/123 deg (OTA1) and 108/106/111 deg (OTA2) at tt/ss_cold/ff_hot. Output CM at the end of the second phase: OTA1 -15/-40/-46 mV, OTA2 -28/-44/-107 mV from VCM: the CM reference (VCMB) does not track the second stage, still open | tt, ss_cold, ff_hot |
+| R3 comparator fires during DAC2 | `clk`: least non-overlap over every pair and edge after release, P1D after D valid; CKC rises once P2 has fallen | least non-overlap 7.95/8.25/8.34 ns at tt/ss_cold/ff_hot; CKC about 0.6 ns after the CLK rise, after P2's fall; P1D 20.0/20.6/21.0 ns after D valid. The whole-modulator transients (`dc`, `transfer`) do not finish in their CI budget; design runs outside CI converted at tt with these cells (dc mean error -0.0033, transfer -0.0067/0/0) and at every corner with the previous landing's cells (-0.0033/-0.0033/-0.010) | tt, ss_cold, ff_hot |
+| R4 reset released before the bias is up | `startup` (BIAS_OK in a 100 us supply ramp), `bias` (after PD), `wake` (BIAS_OK and RST times, two wake-ups) | BIAS_OK rises at 89.9/90.4/89.6% of the output current in a ramp and at 91.7/91.9/88.3% after PD; after PD's fall BIAS_OK comes at 1.00/1.51/0.63 us and RST is released at 1.15/1.65/0.65 us; the two wake-ups give the same first 20 bits at tt and ss_cold, and one bit differs at ff_hot, where the loop has not settled when those bits are taken (row wake_repeat, in `signoff/pending`, W4) | tt, ss_cold, ff_hot |
 | R5 overload | none yet | not run: the overload detector is not built | none |
 | R6 input CM window | `dc` at ss_cold with the input CM at 0.225 and 0.275 V (`make review-r6`) | not run to the end: the whole-modulator transient runs longer than its budget | none |
 | L1 OTA turn-on | `otaon`, then `settle` | with the shunt and CMFB tie held through turn-on, VDDI recovers in 0.1 to 0.35 ns and the OTA drives its outputs 10 to 25 ns after EN; state recovery to 0.5% takes 99/181/144 ns in `otaon` | tt, ss_cold, ff_hot |
-| B1 DAC1 delay tracking | `clk` | P1D waits for the comparator's own completion (DONE) and for OTA1's shunt to release, with a time-out about 30 ns after P1 for an undecided input; decisions take 1.95/2.61/1.68 ns after CKC, and CKC to P1D is 21.5/22.8/22.2 ns, set by the shunt hold, so the delay covers the decision by construction at every corner | tt, ss_cold, ff_hot |
+| B1 DAC1 delay tracking | `clk` | P1D waits for the comparator's own completion (DONE) and for OTA1's shunt to release, with a time-out three delay stages after SH1 (about 5 ns after the shunt releases) for an undecided input; decisions take 1.29/1.84/1.10 ns after CKC, and CKC to P1D is 21.5/22.8/22.2 ns, set by the shunt hold, so the delay covers the decision by construction at every corner | tt, ss_cold, ff_hot |
 | B2 OTA1 noise | `stab` prints GBW; gm1 from the sizing script | GBW 12.6/16.1/11.5 MHz; gm1 101 uS at ff_hot (sizing); the .noise run is not made | tt, ss_cold, ff_hot |
-| B3 CMFB convergence after wake-up | `wake` prints each OTA's output CM at the end of its first three phases | no refresh cycles: OTA1's CM is within 6 mV of its final value from its second phase at tt; at ff_hot OTA2's CM sits 108 to 112 mV low and the wake-up takes 11.9 us | tt, ss_cold, ff_hot |
+| B3 CMFB convergence after wake-up | `wake` prints each OTA's output CM at the end of its first three phases | no refresh cycles: OTA1's CM is within 6 mV of its final value from its second phase at tt; at ff_hot OTA2's CM sits 107 to 112 mV low, the slower of the two wake-ups takes 11.9 us (the first 9.4 us), and one of the first 20 bits differs between them | tt, ss_cold, ff_hot |
 | S1 overload resets the decimator | the top level brings out RST, the PD-or-not-BIAS_OK term, as the decimator's reset | not run: no overload detector or decimator yet | none |
 | S2 wake-up counted from RST | `wake`, `tests/test_wake.py` | counted from PD's fall; the test has a case whose reset release and wake-up differ | tt, ss_cold, ff_hot |
 
-The figures come from the CI run of 2026-12-23 (`.ci/run` on a clean clone, schematic), the `otaon` figures from a `signoff sim` run of 2026-12-22, and the dc and transfer design runs outside CI (gear, reltol 1e-4, 2 ns step limit, 47 to 50 minutes each).
+The figures come from the CI runs of 2026-12-23 (`.ci/run` on a clean clone, schematic), the `otaon` figures from a `signoff sim` run of 2026-12-22, and the dc and transfer design runs outside CI: with these cells at tt at gear, reltol 1e-3 and a 10 ns limit (about 19 minutes each), with the previous landing's cells at every corner at gear, reltol 1e-4 and a 2 ns limit (47 to 50 minutes each).
 
 ## Not yet run
 
