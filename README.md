@@ -43,10 +43,10 @@ built. Each figure names the bench of `signoff/lovis.toml` and the corner that m
 | first-integrator settling at 220 ns (<= 0.5%) | settle.err_pct | 0.232 | 0.356 | 0.426 | settle |
 | OTA PSRR at 10 kHz, nominal (>= 50 dB) | psrr.psrr_db | 98.3 | 79.9 | 116.9 | psrr |
 | OTA PSRR, worst of 10 mismatch samples (>= 50 dB) | psrr.psrr_db | 30 samples over the three corners: 56.0 at the worst | | | psrr |
-| bitstream mean error at 0.25 FS (+-0.02) | dc.mean_err | **not finished in CI**; -0.0033 in a design run | **not in CI**; -0.0033 (previous cells) | **not in CI**; -0.010 (previous cells) | dc |
-| the same, 3 mismatch samples at tt | dc.mean_err | **not finished**; not run to the end outside CI | | | dc |
+| bitstream mean error at 0.25 FS (+-0.02) | dc.mean_err | **not finished in CI**; -0.0033 in a design run | **not in CI**; -0.0033 | **not in CI**; -0.0033 | dc |
+| the same, 3 mismatch samples at tt | dc.mean_err | **not finished in CI**; +0.0033, +0.0033, -0.0033 in design runs | | | dc |
 | transfer at -0.5, 0, +0.5 FS (+-0.02) | transfer.mean_err | **not finished in CI**; -0.0067, 0, 0 in design runs | | | transfer |
-| supply power (<= 130 uW) | dc.power_uw | **not finished in CI**; 47.8 in a design run | (34.0, previous cells) | (67.3, previous cells) | dc |
+| supply power (<= 130 uW) | dc.power_uw | **not finished in CI**; 47.8 in a design run | (33.7) | (66.7) | dc |
 | peak SNDR, model (>= 68 dB) | model.peak_sndr_db | model not built | | | |
 | model against transistors (+-0.015) | agree.mean_diff | model not built | | | |
 | decimator rows | dec_tb, dec_flow | decimator not built | | | |
@@ -74,9 +74,10 @@ of the dc deck at reltol 1e-3 and a 10 ns limit (about 19 minutes each, six at o
 whole 172 us at tt at four inputs: bitstream mean error -0.0033 at 0.25 FS, -0.0067, 0 and 0 at
 -0.5, 0 and +0.5 FS, 47.8 uW from both supplies. But the same settings stopped at about 50 us
 at ss_cold and ff_hot, in two of three mismatch samples at tt, and in a CI run at +0.5 FS, so
-the deck keeps gear, reltol 1e-4 and a 2 ns limit, which held at every corner for the previous
-landing's cells (mean errors -0.0033, -0.0033 and -0.010 at tt, ss_cold and ff_hot) and costs
-40 to 50 minutes a run. All these are schematic figures from runs outside CI, not sign-off
+the deck keeps gear, reltol 1e-4 and a 2 ns limit. With those, design runs of these cells ran
+through at every corner and sample tried: mean error -0.0033 at tt, ss_cold and ff_hot,
++0.0033, +0.0033 and -0.0033 for three mismatch samples at tt, 47.8, 33.7 and 66.7 uW, 58 to
+60 minutes a run with nine runs sharing 8 cores (about 970 accepted timepoints a cycle). All these are schematic figures from runs outside CI, not sign-off
 figures. The settle bench limits its step to 0.5 ns in the fast-clock run: with 1 ns it stopped
 at ss_cold at a clock edge in the same way.
 

@@ -10,7 +10,7 @@ from a model.
 |---|---|---|---|
 | R1 OTA switched by its bias gates | `settle`: first integrator inside the whole modulator (real bias, clock generator, supply switches, switches, loads), first P1 after reset, input at +FS against DAC1 at -FS (the largest step), OTA1 turned on at the phase start | error 220 ns after P1 rises: 0.232% (tt), 0.356% (ss_cold), 0.426% (ff_hot); met, but only for this case: the output still rings by about 0.5 mV near 220 ns, and the harder case of review finding W3 (the largest state with the largest opposite step) is not built yet | tt, ss_cold, ff_hot |
 | R2 CMFB switches and reference | `stab`: CMFB loop margins; `wake`: output CM of each OTA at the end of each active phase | CMFB margins 114/125/123 deg (OTA1) and 108/106/111 deg (OTA2) at tt/ss_cold/ff_hot. Output CM at the end of the second phase: OTA1 -15/-40/-46 mV, OTA2 -28/-44/-107 mV from VCM: the CM reference (VCMB) does not track the second stage, still open | tt, ss_cold, ff_hot |
-| R3 comparator fires during DAC2 | `clk`: least non-overlap over every pair and edge after release, P1D after D valid; CKC rises once P2 has fallen | least non-overlap 7.95/8.25/8.34 ns at tt/ss_cold/ff_hot; CKC about 0.6 ns after the CLK rise, after P2's fall; P1D 20.0/20.6/21.0 ns after D valid. The whole-modulator transients (`dc`, `transfer`) do not finish in their CI budget; design runs outside CI converted at tt with these cells (dc mean error -0.0033, transfer -0.0067/0/0) and at every corner with the previous landing's cells (-0.0033/-0.0033/-0.010) | tt, ss_cold, ff_hot |
+| R3 comparator fires during DAC2 | `clk`: least non-overlap over every pair and edge after release, P1D after D valid; CKC rises once P2 has fallen | least non-overlap 7.95/8.25/8.34 ns at tt/ss_cold/ff_hot; CKC about 0.6 ns after the CLK rise, after P2's fall; P1D 20.0/20.6/21.0 ns after D valid. The whole-modulator transients (`dc`, `transfer`) do not finish in their CI budget; design runs outside CI converted at every corner (dc mean error -0.0033/-0.0033/-0.0033 at tt/ss_cold/ff_hot, +0.0033/+0.0033/-0.0033 for three mismatch samples at tt, transfer -0.0067/0/0 at tt) | tt, ss_cold, ff_hot |
 | R4 reset released before the bias is up | `startup` (BIAS_OK in a 100 us supply ramp), `bias` (after PD), `wake` (BIAS_OK and RST times, two wake-ups) | BIAS_OK rises at 89.9/90.4/89.6% of the output current in a ramp and at 91.7/91.9/88.3% after PD; after PD's fall BIAS_OK comes at 1.00/1.51/0.63 us and RST is released at 1.15/1.65/0.65 us; the two wake-ups give the same first 20 bits at tt and ss_cold, and one bit differs at ff_hot, where the loop has not settled when those bits are taken (row wake_repeat, in `signoff/pending`, W4) | tt, ss_cold, ff_hot |
 | R5 overload | none yet | not run: the overload detector is not built | none |
 | R6 input CM window | `dc` at ss_cold with the input CM at 0.225 and 0.275 V (`make review-r6`) | not run to the end: the whole-modulator transient runs longer than its budget | none |
@@ -21,7 +21,7 @@ from a model.
 | S1 overload resets the decimator | the top level brings out RST, the PD-or-not-BIAS_OK term, as the decimator's reset | not run: no overload detector or decimator yet | none |
 | S2 wake-up counted from RST | `wake`, `tests/test_wake.py` | counted from PD's fall; the test has a case whose reset release and wake-up differ | tt, ss_cold, ff_hot |
 
-The figures come from the CI runs of 2026-12-23 (`.ci/run` on a clean clone, schematic), the `otaon` figures from a `signoff sim` run of 2026-12-22, and the dc and transfer design runs outside CI: with these cells at tt at gear, reltol 1e-3 and a 10 ns limit (about 19 minutes each), with the previous landing's cells at every corner at gear, reltol 1e-4 and a 2 ns limit (47 to 50 minutes each).
+The figures come from the CI runs of 2026-12-23 (`.ci/run` on a clean clone, schematic), the `otaon` figures from a `signoff sim` run of 2026-12-22, and the dc and transfer design runs outside CI: transfer at tt at gear, reltol 1e-3 and a 10 ns limit (about 19 minutes each), dc at every corner and the mismatch samples at gear, reltol 1e-4 and a 2 ns limit (58 to 60 minutes each beside other runs).
 
 ## Not yet run
 

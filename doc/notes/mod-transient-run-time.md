@@ -38,3 +38,5 @@ tt stopped too (design runs), so the deck keeps the settings that hold and CI st
 transfer benches after a minute. Even at 19 minutes, a 320-cycle run is over the 10 minutes
 aimed at, and nine of them (three corners, three mismatch samples, three transfer points) would
 not fit CI's time on 2 cores beside the rest.
+At the settings that hold, this landing's cells ran the dc deck through at every corner and in
+three mismatch samples (58 to 60 minutes each with nine runs on 8 cores).
