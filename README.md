@@ -42,7 +42,7 @@ built. Each figure names the bench of `signoff/lovis.toml` and the corner that m
 | wake-up from PD's fall, slower of two (<= 10 us) | wake.t_wake_us | 2.65 | 2.65 | **11.9** (9.40 for the first) | wake |
 | first-integrator settling at 220 ns (<= 0.5%) | settle.err_pct | 0.232 | 0.356 | 0.426 | settle |
 | OTA PSRR at 10 kHz, nominal (>= 50 dB) | psrr.psrr_db | 98.3 | 79.9 | 116.9 | psrr |
-| OTA PSRR, worst of 10 mismatch samples (>= 50 dB) | psrr.psrr_db | 30 samples over the three corners: 56.0 at the worst | | | psrr |
+| OTA PSRR, worst of 10 mismatch samples (>= 50 dB) | psrr.psrr_db | 30 samples over the three corners: 60.2 at the worst | | | psrr |
 | bitstream mean error at 0.25 FS (+-0.02) | dc.mean_err | **not finished in CI**; -0.0033 in a design run | **not in CI**; -0.0033 | **not in CI**; -0.0033 | dc |
 | the same, 3 mismatch samples at tt | dc.mean_err | **not finished in CI**; +0.0033, +0.0033, -0.0033 in design runs | | | dc |
 | transfer at -0.5, 0, +0.5 FS (+-0.02) | transfer.mean_err | **not finished in CI**; -0.0067, 0, 0 in design runs | | | transfer |
@@ -82,10 +82,9 @@ figures. The settle bench limits its step to 0.5 ns in the fast-clock run: with 
 at ss_cold at a clock edge in the same way.
 
 Every figure in the tables without another note is from the schematic, in the CI run of
-2026-12-23 (`.ci/run` on a clean clone with an empty HOME, 16 minutes on 8 cores while six design
-runs shared the machine, ending SIGNOFF OPEN). Its runs' durations add up to about 75 minutes
-under that load, plus the nine dc and transfer runs that its budget stops after a minute or two
-each, so it fits well within CI's 120 minutes on 2 cores.
+2026-12-23 (`.ci/run` on a clean clone with an empty HOME, 11.5 minutes on 8 cores, ending SIGNOFF
+OPEN). Its runs' durations add up to about 50 minutes, plus the nine dc and transfer runs that
+its budget stops after a minute or two each, so it fits well within CI's 120 minutes on 2 cores.
 
 Rows not met, and every part of the specification not built yet, are listed with their reasons
 in `signoff/pending`, which CI prints.
@@ -149,19 +148,19 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Benches
 
-| bench | what it runs | figures | wall time at tt in the CI run above (eight CI runs and six design runs at once on 8 cores) |
+| bench | what it runs | figures | wall time at tt in the CI run above (eight runs at once on 8 cores) |
 |---|---|---|---|
 | dc | whole modulator, DC input at 0.25 FS, 320 cycles after RST's release, start-up step hold and supply ramp from `benches/dc_sources.py`; prints its accepted timepoints a cycle | dc.mean_err, dc.power_uw | 40 to 50 min in design runs at its settings; about 19 min at reltol 1e-3, which does not hold (stopped after 1 in CI) |
 | transfer | the dc deck at -0.5, 0 and +0.5 FS | transfer.mean_err | as dc |
-| settle | whole modulator, first P1 after reset, largest DAC step (0.5 ns step limit), then the same with a 10 times slower clock for the final value | settle.err_pct | 7.5 min |
-| wake | whole modulator, PD released twice with the clock running | wake.t_wake_us (the slower wake-up), both wake-up times, BIAS_OK and RST times, CM errors, repeat_diff_bits | 12 min |
-| pd | whole modulator held in power-down, clock running | pd.ipd_ua | 88 s |
+| settle | whole modulator, first P1 after reset, largest DAC step (0.5 ns step limit), then the same with a 10 times slower clock for the final value | settle.err_pct | 4.3 min |
+| wake | whole modulator, PD released twice with the clock running | wake.t_wake_us (the slower wake-up), both wake-up times, BIAS_OK and RST times, CM errors, repeat_diff_bits | 8.9 min |
+| pd | whole modulator held in power-down, clock running | pd.ipd_ua | 62 s |
 | stab | each OTA in its integrating phase, Tian-style loop breaking | stab.pm_*, GBW, DC gain | 6 s |
 | psrr | both OTAs in their integrating configuration, CMFB reset as its switched-capacitor resistor | psrr.psrr_db | 1 s a run |
 | startup | bias block, 100 us supply ramp | startup.t_start_us, BIAS_OK level and current | 8 s |
 | bias | bias block, PD release and kicks | bias.t_wake_us, bias.ipd_ua, levels | 5 s |
 | otaon | OTA1 in int1's configuration, turn-on from the cut state (a design aid: no row reads it, so `signoff run` skips it) | otaon.t_on_ns, recovery times, CM error | 8 s |
-| clk | clock generator with comparator, 4.1 us with the reset released at about 1 us; edges timed by `measure/edges.py` | clk.nonoverlap_ns, shunt hold, bottom-plate delay, P1D timing, decision time, power | 133 s |
+| clk | clock generator with comparator, 4.1 us with the reset released at about 1 us; edges timed by `measure/edges.py` | clk.nonoverlap_ns, shunt hold, bottom-plate delay, P1D timing, decision time, power | 67 s |
 | comp | comparator alone (not in CI: its deck uses only VDDD, so `signoff` refuses it across corners) | comp.t_dec_ns, kickback, offset | about 1 min |
 
 Each whole-modulator bench ramps both supplies in 200 ns from 0 V, feeds the inputs through
