@@ -41,7 +41,7 @@ built. Each figure names the bench of `signoff/lovis.toml` and the corner that m
 | power-down current, VDDA (<= 2 uA) | pd.ipd_ua | 0.0034 | 0.0003 | 0.140 | pd |
 | wake-up from PD's fall, slower of two (<= 10 us) | wake.t_wake_us | 2.65 | 2.65 | **11.9** (9.40 for the first) | wake |
 | first-integrator settling at 220 ns (<= 0.5%) | settle.err_pct | 0.232 | 0.356 | 0.426 | settle |
-| OTA PSRR at 10 kHz, nominal (>= 50 dB) | psrr.psrr_db | 98.3 | 79.9 | 116.9 | psrr |
+| OTA PSRR at 10 kHz, nominal (>= 50 dB) | psrr.psrr_db | 98.3 | 79.9 | 116.7 | psrr |
 | OTA PSRR, worst of 10 mismatch samples (>= 50 dB) | psrr.psrr_db | 30 samples over the three corners: 60.2 at the worst | | | psrr |
 | bitstream mean error at 0.25 FS (+-0.02) | dc.mean_err | **not finished in CI**; -0.0033 in a design run | **not in CI**; -0.0033 | **not in CI**; -0.0033 | dc |
 | the same, 3 mismatch samples at tt | dc.mean_err | **not finished in CI**; +0.0033, +0.0033, -0.0033 in design runs | | | dc |
