@@ -39,7 +39,7 @@ XIRO VDDD VSSD RSTN RST lovis_inv4
 XL3 VDDD VSSD Q2 CB C RA RSTC RSTCB lovis_latch
 
 * P2 AND P2D
-* P2 = (CB and S2D) or RST: Cs1 tracks the input through reset
+* P2 = (CBS and S2D) or RST: Cs1 tracks the input through reset
 XP2PA P2X CBS VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XP2PB P2X S2D VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XP2PC P2N RST P2X VDDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -116,7 +116,7 @@ XD24 VDDD VSSD D2_3 D2_4 lovis_dly
 XD25 VDDD VSSD D2_4 S2D lovis_dly
 
 * EN2
-* EN2 = (P2 or (C and not P1D)) and not RST: OTA2 drives the comparator until P1D
+* EN2 = (P2 or (CS and not P1D)) and not RST: OTA2 drives the comparator until P1D
 XE2PA EN2N RSTN VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XE2PB E2X P2 VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XE2PC EN2N CS E2X VDDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -32,7 +32,7 @@ HOLD_TARGET_NS = 9.0         # shunt held while the OTA's internal supply recove
 # time-out: P1D comes this long after OTA1's shunt releases when the comparator has not decided
 # (a ramp into an inverter was cheaper, but a slow edge into a fast gate makes ngspice's Newton
 # steps diverge: doc/notes/mod-newton-divergence.md)
-TIMEOUT_AFTER_SHUNT_NS = 6.0
+TIMEOUT_AFTER_SHUNT_NS = 4.5
 
 def table(corner):
     path = TABLES / f"gmid_{corner}.csv"
@@ -112,10 +112,12 @@ def size():
     rows.append(("dly XMN", 0.3, L_STAGE_UM, 1,
                  "long channel: slow, soft edge that ngspice follows in short steps"))
     rows.append(("dly XMP", 0.6, L_STAGE_UM, 1, "twice the nmos width for equal edges"))
-    stages = 2 * math.ceil(TIMEOUT_AFTER_SHUNT_NS / STAGE_NS / 2)
+    # the chain starts at SH1, E1D's complement, so it inverts: an odd count
+    stages = math.ceil(TIMEOUT_AFTER_SHUNT_NS / STAGE_NS)
+    stages += 1 - stages % 2
     rows.append(("clkgen lovis_dly stages, time-out chain", stages, L_STAGE_UM, 1,
-                 f"{stages} x {STAGE_NS} ns after the shunt releases: "
-                 f"{TIMEOUT_AFTER_SHUNT_NS:.0f} ns target, not inverting"))
+                 f"{stages} x {STAGE_NS} ns after SH1 falls: "
+                 f"{TIMEOUT_AFTER_SHUNT_NS} ns target, inverting"))
     rows.append(("latch XMIN XMIP input switch", 0.5, 0.13, 1,
                  "overrides nothing: the feedback switch is open while it conducts"))
     rows.append(("comp XMVN1 XMVN2 completion nor pull-downs", 0.3, 0.5, 1,
