@@ -6,7 +6,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: sim test unit signoff tables sizes ideal review-r6 clean
 
 # the whole modulator at typical, DC input at a quarter of full scale. signoff's budget stops
-# the bench (its 172 us take 40 to 50 minutes), so the deck it leaves is then run to the end
+# the bench (its 172 us take 15 to 20 minutes), so the deck it leaves is then run to the end
 SIM_DIR := build/sim/dc
 sim:
 	-signoff sim signoff/lovis.toml dc --corner tt --samples 0 --out $(SIM_DIR)
@@ -34,10 +34,18 @@ sizes: tables
 ideal:
 	$(PYTHON) -m model.ideal
 
-# input common-mode window at the slow corner (design review R6)
+# input common-mode window at the slow corner (design review R6); signoff's budget stops the dc
+# bench, so the two decks it leaves are run to the end side by side
+R6_DIR := build/review-r6
 review-r6:
-	signoff sim signoff/lovis.toml dc --corner ss_cold --samples 0 --at vin_cm=0.225
-	signoff sim signoff/lovis.toml dc --corner ss_cold --samples 0 --at vin_cm=0.275
+	-signoff sim signoff/lovis.toml dc --corner ss_cold --samples 0 --at vin_cm=0.225,0.275 -j 2 --out $(R6_DIR)
+	for run in $(R6_DIR)/spec/dc/ss_cold_vin_cm_*; do \
+	  cp $(R6_DIR)/spice/.spiceinit $$run/; \
+	  (cd $$run && ngspice -b run.sp > full.log) & \
+	done; wait
+	for run in $(R6_DIR)/spec/dc/ss_cold_vin_cm_*; do \
+	  echo $$run; $(PYTHON) -m measure.bitstream $$run/dc.dat || exit 1; \
+	done
 
 clean:
 	rm -rf build

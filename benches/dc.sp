@@ -1,10 +1,10 @@
 * Lovis whole modulator, DC input: bitstream mean and supply power
 .param vin_fs=0.25 vin_cm=0.25
-* gear, reltol 1e-4 and a 2 ns step limit (tran below): the settings that held over whole runs
-* at every corner, 40 to 50 minutes a run. At reltol 1e-3 and 10 ns a run at tt takes about 19
-* minutes, but some runs stop at a clock edge at every corner, tt included
-* (doc/notes/mod-newton-divergence.md)
-.option method=gear reltol=1e-4
+* gear, reltol 1e-3 and a 10 ns step limit (tran below): with the clock generator's and the
+* comparator's soft edges these held over whole runs at every corner, in three mismatch samples
+* and at the three transfer inputs; reltol 2e-3 and trapezoidal integration stop
+* (doc/notes/mod-newton-divergence.md, third part)
+.option method=gear reltol=1e-3
 
 XDUT vdda 0 vddd 0 vinp vinn vrefp vrefn vcm clk pd dout rst lovis_mod
 
@@ -42,7 +42,7 @@ CDOUT dout 0 10f
 
 .control
 save v(clk) v(dout) v(rst) i(vdda) i(vddd) v(vdda_s) v(vddd_s) v(vinp_s) v(vinn_s) v(vrefp_s) v(vrefn_s)
-tran 1n 172u 0 2n
+tran 1n 172u 0 10n
 * simulation cost: accepted timepoints a clock cycle
 let points_per_cycle = length(time) / 344
 echo "points_per_cycle = $&points_per_cycle"

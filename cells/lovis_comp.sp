@@ -5,20 +5,20 @@
 * evaluation is held off while RST is high, so the StrongARM stays in reset
 XMRBP RSTB RST VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMRBN RSTB RST VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* nand with equal edges. Every internal clock edge is fast: a slow edge into the fast latch
-* gates makes ngspice's Newton steps diverge (doc/notes/mod-newton-divergence.md). The kickback
-* of the fast edges lands on OTA2's output while OTA2 drives it (decision) or while its shunt
-* holds it at VCM (reset)
-XMCPA CKB CKC VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCPB CKB RSTB VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCNA CKB CKC NCK VSSD sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCNB NCK RSTB VSSD VSSD sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMKP CKBB CKB VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMKN CKBB CKB VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* unit inverter: the tail turns on in about 0.1 ns, so the regeneration starts right after a
-* fast edge
-XMTP CKT CKBB VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMTN CKT CKBB VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* nand with equal edges, L 0.5 um like the clock generator's gates (about 0.4 ns); the two
+* inverters behind it at 0.3 um (about 0.15 ns), and O1, O2, Q and QB loaded, so that no edge
+* here is over about three times faster than the one that drives it: ngspice's Newton steps
+* then hold at reltol 1e-3 (doc/notes/clk-soft-edges.md). The kickback of the clock edges lands
+* on OTA2's output while OTA2 drives it (decision) or while its shunt holds it at VCM (reset)
+XMCPA CKB CKC VDDD VDDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCPB CKB RSTB VDDD VDDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCNA CKB CKC NCK VSSD sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCNB NCK RSTB VSSD VSSD sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKP CKBB CKB VDDD VDDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKN CKBB CKB VSSD VSSD sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 0.3 um: the tail turns on in about 0.15 ns
+XMTP CKT CKBB VDDD VDDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMTN CKT CKBB VSSD VSSD sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * STRONGARM
 * tail switch: 170 uA of the pair at 0.3 V drop, ss_cold
@@ -39,6 +39,11 @@ XMR2 O2 CKB VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u 
 XMR3 X1 CKB VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMR4 X2 CKB VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
+* regeneration load, about 100 fF a side: the regeneration time constant near 0.2 ns, longer than
+* ngspice's step there; decisions take 3.7 to 6.7 ns (clk bench), well inside the 15 ns budget
+XCO1 O1 VSSD cap_cmim w=8u l=8u
+XCO2 O2 VSSD cap_cmim w=8u l=8u
+
 * SET-RESET LATCH
 * O2 high sets Q (INP above INN); O1 or RST clears it
 * Q = nor(O1, RST, QB)
@@ -54,6 +59,10 @@ XMBP2 QB Q BP1 VDDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u 
 XMBN1 QB O2 VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMBN2 QB Q VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* about 25 fF a side: the latch flips in about 0.2 ns
+XCQ Q VSSD cap_cmim w=4u l=4u
+XCQB QB VSSD cap_cmim w=4u l=4u
+
 * OUTPUT BUFFERS
 * 2x inverters for about 50 fF of dac switch gates
 XMDP D QB VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u
@@ -67,6 +76,6 @@ XMVP1 VX O1 VDDD VDDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68
 XMVP2 DN O2 VX VDDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMVN1 DN O1 VSSD VSSD sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMVN2 DN O2 VSSD VSSD sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMVOP DONE DN VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMVON DONE DN VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMVOP DONE DN VDDD VDDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMVON DONE DN VSSD VSSD sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends lovis_comp

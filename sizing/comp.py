@@ -26,6 +26,8 @@ VSG_PAIR = 0.85          # 0.25 V inputs, tail near VDDD at ss_cold
 STAGE_NS = 1.6
 LOGIC_NS = 0.3
 L_STAGE_UM = 2.0
+L_LAST_UM = 1.2
+L_GATE_UM = 0.5
 NONOVERLAP_TARGET_NS = 7.0   # 5 ns at ff_hot with margin, 10% to 10% of VDDD
 BOTTOM_PLATE_TARGET_NS = 3.0
 HOLD_TARGET_NS = 9.0         # shunt held while the OTA's internal supply recovers
@@ -88,10 +90,11 @@ def size():
     rows.append(("comp XMR1-4 reset switches", 0.3, 0.13, 1,
                  "shortest and narrow: least channel charge at the opening edge; straight to "
                  "ground, so O1 and O2 reach the latch gates with fast edges"))
-    rows.append(("comp XMTN tail gate pull-down", 0.5, 0.13, 1,
-                 "unit inverter: the tail turns on with a fast edge, regeneration follows at once"))
-    rows.append(("comp XMCPA XMCPB nand pull-ups", 1.0, 0.13, 1,
-                 "nand with equal edges: every internal clock edge fast"))
+    rows.append(("comp XMTN tail gate pull-down", 0.5, 0.3, 1,
+                 "0.3 um: the tail's edge about 0.15 ns, within three times the nand's 0.4 ns"))
+    rows.append(("comp XMCPA XMCPB nand pull-ups", 1.0, 0.5, 1,
+                 "0.5 um like the clock generator's gates: edges near 0.4 ns, which ngspice "
+                 "follows at reltol 1e-3"))
     rows.append(("comp XMQ* XMB* set-reset latch", 1.5, 0.13, 1,
                  "pmos of the nor latch; O1 and O2 see equal loads"))
     rows.append(("comp XMDP XMEP output buffers", 2.0, 0.13, 2,
@@ -101,21 +104,31 @@ def size():
     # edge inverted
     stages = math.ceil((NONOVERLAP_TARGET_NS - LOGIC_NS) / STAGE_NS)
     stages += 1 - stages % 2
-    rows.append(("clkgen lovis_dly stages, each non-overlap chain", stages, L_STAGE_UM, 1,
+    rows.append(("clkgen delay stages, each non-overlap chain, the last lovis_dlym", stages, L_STAGE_UM, 1,
                  f"{stages} x {STAGE_NS} ns and a gate: {NONOVERLAP_TARGET_NS:.0f} ns target, inverting"))
     stages = 2 * math.ceil((BOTTOM_PLATE_TARGET_NS - LOGIC_NS) / STAGE_NS / 2)
-    rows.append(("clkgen lovis_dly stages, each bottom-plate chain", stages, L_STAGE_UM, 1,
+    rows.append(("clkgen delay stages, each bottom-plate chain, the last lovis_dlym", stages, L_STAGE_UM, 1,
                  f"{stages} x {STAGE_NS} ns and a nor: {BOTTOM_PLATE_TARGET_NS:.0f} ns target"))
     stages = 2 * math.ceil((HOLD_TARGET_NS - LOGIC_NS) / STAGE_NS / 2)
-    rows.append(("clkgen lovis_dly stages, each shunt-hold chain", stages, L_STAGE_UM, 1,
+    rows.append(("clkgen delay stages, each shunt-hold chain, the last lovis_dlym", stages, L_STAGE_UM, 1,
                  f"{stages} x {STAGE_NS} ns: {HOLD_TARGET_NS:.0f} ns target on both edges"))
     rows.append(("dly XMN", 0.3, L_STAGE_UM, 1,
                  "long channel: slow, soft edge that ngspice follows in short steps"))
     rows.append(("dly XMP", 0.6, L_STAGE_UM, 1, "twice the nmos width for equal edges"))
+    # each chain ends in one medium stage, so that no edge is over about three times faster
+    # than the edge that drives it (doc/notes/clk-soft-edges.md)
+    rows.append(("dlym XMN", 0.3, L_LAST_UM, 1,
+                 f"last stage of each chain: {L_LAST_UM} um, about a third of a stage's edge time"))
+    rows.append(("dlym XMP", 0.6, L_LAST_UM, 1, "twice the nmos width for equal edges"))
+    rows.append(("inv XMN", 0.5, L_GATE_UM, 1,
+                 f"every gate behind a chain at {L_GATE_UM} um: edges of 0.3 to 0.5 ns"))
+    rows.append(("inv XMP", 1.0, L_GATE_UM, 1, "twice the nmos width for equal edges"))
+    rows.append(("invf XMN", 0.5, 0.13, 1,
+                 "the reset latches' clock stays fast: their clocks must not overlap"))
     # the chain starts at SH1, E1D's complement, so it inverts: an odd count
     stages = math.ceil(TIMEOUT_AFTER_SHUNT_NS / STAGE_NS)
     stages += 1 - stages % 2
-    rows.append(("clkgen lovis_dly stages, time-out chain", stages, L_STAGE_UM, 1,
+    rows.append(("clkgen delay stages, time-out chain, the last lovis_dlym", stages, L_STAGE_UM, 1,
                  f"{stages} x {STAGE_NS} ns after SH1 falls: "
                  f"{TIMEOUT_AFTER_SHUNT_NS} ns target, inverting"))
     rows.append(("latch XMIN XMIP input switch", 0.5, 0.13, 1,

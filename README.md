@@ -33,20 +33,20 @@ built. Each figure names the bench of `signoff/lovis.toml` and the corner that m
 
 | row (limit) | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| OTA1 differential phase margin (>= 45 deg) | stab.pm_dm1_deg | 62.1 | 57.7 | 61.7 | stab |
-| OTA1 CMFB phase margin (>= 45 deg) | stab.pm_cm1_deg | 114.5 | 125.1 | 122.6 | stab |
-| OTA2 differential phase margin (>= 45 deg) | stab.pm_dm2_deg | 82.4 | 82.8 | 84.5 | stab |
-| OTA2 CMFB phase margin (>= 45 deg) | stab.pm_cm2_deg | 107.7 | 106.3 | 110.5 | stab |
+| OTA1 differential phase margin (>= 45 deg) | stab.pm_dm1_deg | 62.1 | 60.0 | 61.7 | stab |
+| OTA1 CMFB phase margin (>= 45 deg) | stab.pm_cm1_deg | 114.5 | 116.7 | 122.6 | stab |
+| OTA2 differential phase margin (>= 45 deg) | stab.pm_dm2_deg | 82.4 | 84.6 | 84.5 | stab |
+| OTA2 CMFB phase margin (>= 45 deg) | stab.pm_cm2_deg | 107.7 | 105.7 | 110.5 | stab |
 | bias start-up after a 100 us ramp (<= 10 us) | startup.t_start_us | 0 | 0 | 0 | startup |
 | power-down current, VDDA (<= 2 uA) | pd.ipd_ua | 0.0034 | 0.0003 | 0.140 | pd |
-| wake-up from PD's fall, slower of two (<= 10 us) | wake.t_wake_us | 2.65 | 2.65 | **11.9** (9.40 for the first) | wake |
-| first-integrator settling at 220 ns (<= 0.5%) | settle.err_pct | 0.232 | 0.356 | 0.426 | settle |
+| wake-up from PD's fall, slower of two (<= 10 us) | wake.t_wake_us | 2.65 | 2.65 | **11.9** (both) | wake |
+| first-integrator settling at 220 ns (<= 0.5%) | settle.err_pct | 0.235 | 0.329 | 0.444 | settle |
 | OTA PSRR at 10 kHz, nominal (>= 50 dB) | psrr.psrr_db | 98.3 | 79.9 | 116.7 | psrr |
-| OTA PSRR, worst of 10 mismatch samples (>= 50 dB) | psrr.psrr_db | 30 samples over the three corners: 60.2 at the worst | | | psrr |
-| bitstream mean error at 0.25 FS (+-0.02) | dc.mean_err | **not finished in CI**; -0.0033 in a design run | **not in CI**; -0.0033 | **not in CI**; -0.0033 | dc |
-| the same, 3 mismatch samples at tt | dc.mean_err | **not finished in CI**; +0.0033, +0.0033, -0.0033 in design runs | | | dc |
-| transfer at -0.5, 0, +0.5 FS (+-0.02) | transfer.mean_err | **not finished in CI**; -0.0067, 0, 0 in design runs | | | transfer |
-| supply power (<= 130 uW) | dc.power_uw | **not finished in CI**; 47.8 in a design run | (33.7) | (66.7) | dc |
+| OTA PSRR, worst of 10 mismatch samples (>= 50 dB) | psrr.psrr_db | 30 samples over the three corners: 56.6 at the worst (ss_cold) | | | psrr |
+| bitstream mean error at 0.25 FS (+-0.02) | dc.mean_err | **stopped in CI**; -0.0033 in a design run | **stopped in CI**; -0.0033 | **stopped in CI**; -0.01 | dc |
+| the same, 3 mismatch samples at tt | dc.mean_err | **stopped in CI**; -0.0033, -0.0033, -0.01 in design runs | | | dc |
+| transfer at -0.5, 0, +0.5 FS (+-0.02) | transfer.mean_err | -0.0067, 0, 0 | | | transfer |
+| supply power (<= 130 uW) | dc.power_uw | **stopped in CI**; 48.5 in a design run (transfer.power_uw 48.5 in CI) | (34.2) | (68.1) | dc |
 | peak SNDR, model (>= 68 dB) | model.peak_sndr_db | model not built | | | |
 | model against transistors (+-0.015) | agree.mean_diff | model not built | | | |
 | decimator rows | dec_tb, dec_flow | decimator not built | | | |
@@ -58,28 +58,25 @@ The project's own rows, from the design review:
 | bias settled after PD (<= 5 us, the plan's budget) | bias.t_wake_us | 2.34 | 3.08 | 2.11 | bias |
 | BIAS_OK in a supply ramp, output current (>= 80%) | startup.i_at_ok_pct | 89.9 | 90.4 | 89.6 | startup |
 | BIAS_OK after PD, output current (>= 80%) | bias.i_at_ok_pct | 91.7 | 91.9 | 88.3 | bias |
-| two wake-ups, differing bits of the first 20 (0) | wake.repeat_diff_bits | 0 | 0 | **1** | wake |
-| least non-overlap (>= 5 ns) | clk.nonoverlap_ns | 7.95 | 8.25 | 8.34 | clk |
-| shunt and CMFB tie held after EN (>= 5 ns) | clk.shunt_hold_ns | 9.72 | 10.09 | 10.33 | clk |
-| P1D after D valid (> 0 ns) | clk.p1d_after_d_ns | 20.0 | 20.6 | 21.0 | clk |
+| two wake-ups, differing bits of the first 20 (0) | wake.repeat_diff_bits | 0 | 0 | 0 | wake |
+| least non-overlap (>= 5 ns) | clk.nonoverlap_ns | 7.56 | 7.82 | 7.90 | clk |
+| shunt and CMFB tie held after EN (>= 5 ns) | clk.shunt_hold_ns | 8.73 | 9.03 | 9.26 | clk |
+| P1D after D valid (> 0 ns) | clk.p1d_after_d_ns | 15.3 | 13.2 | 17.2 | clk |
 
-Figures in bold miss their limit or were not measured. The whole-modulator DC and transfer
-transients (320 cycles, 172 us) do not finish in CI's budget, so CI stops them after a minute
-and the bitstream-mean and power rows stand in `signoff/pending`; this is the main open
-problem. ngspice's Newton steps diverge into a NaN inside the PSP model whenever a gate, or a
-chain of gates, switches within one long step, and ngspice cannot recover from the NaN
-(`doc/notes/mod-newton-divergence.md`). This landing removed the slow edges left in the clock
-generator and the comparator and holds the step short through start-up; with that, design runs
-of the dc deck at reltol 1e-3 and a 10 ns limit (about 19 minutes each, six at once) ran the
-whole 172 us at tt at four inputs: bitstream mean error -0.0033 at 0.25 FS, -0.0067, 0 and 0 at
--0.5, 0 and +0.5 FS, 47.8 uW from both supplies. But the same settings stopped at about 50 us
-at ss_cold and ff_hot, in two of three mismatch samples at tt, and in a CI run at +0.5 FS, so
-the deck keeps gear, reltol 1e-4 and a 2 ns limit. With those, design runs of these cells ran
-through at every corner and sample tried: mean error -0.0033 at tt, ss_cold and ff_hot,
-+0.0033, +0.0033 and -0.0033 for three mismatch samples at tt, 47.8, 33.7 and 66.7 uW, 58 to
-60 minutes a run with nine runs sharing 8 cores (about 970 accepted timepoints a cycle). All these are schematic figures from runs outside CI, not sign-off
-figures. The settle bench limits its step to 0.5 ns in the fast-clock run: with 1 ns it stopped
-at ss_cold at a clock edge in the same way.
+Figures in bold miss their limit or were not measured. The whole-modulator transient (320
+cycles, 172 us) now holds at gear, reltol 1e-3 and a 10 ns step limit at every corner, in the
+mismatch samples and at every transfer input: every edge in the clock generator and the
+comparator is kept within about three times the edge that drives it, so ngspice's step
+resolves it and its Newton steps no longer diverge into a NaN inside the PSP model
+(`doc/notes/clk-soft-edges.md`, `doc/notes/mod-newton-divergence.md`). A run still takes about
+20 minutes, over the 10 minutes aimed at (`doc/notes/mod-transient-run-time.md`), so CI runs the
+three transfer points to the end and stops the six dc runs (three corners, three mismatch
+samples) after a minute; their rows stand in `signoff/pending`. signoff's own dc decks, run to
+the end outside CI (design runs, schematic, nine runs sharing 8 cores, 24 to 25 minutes each),
+gave a mean error of -0.0033, -0.0033 and -0.01 at tt, ss_cold and ff_hot, -0.0033, -0.0033 and
+-0.01 for the three mismatch samples at tt, and 48.5, 34.2 and 68.1 uW from both supplies. The
+settle bench limits its step to 0.5 ns in the fast-clock run: with 1 ns it stopped at ss_cold
+at a clock edge in the same way.
 
 Every figure in the tables without another note is from the schematic, in the CI run of
 2026-12-23 (`.ci/run` on a clean clone with an empty HOME, 11.5 minutes on 8 cores, ending SIGNOFF
@@ -109,7 +106,7 @@ with it one for one.
 
 One 500 ns cycle starts at a CLK rise. P2 falls, P2D two delay stages later (bottom-plate
 sampling), and CKC rises as soon as P2 is low: the comparator decides on OTA2's output, which P2
-has frozen, within about 2 ns. P1 and EN1 rise a non-overlap (five delay stages) after P2D has
+has frozen, within 4 to 7 ns. P1 and EN1 rise a non-overlap (five delay stages) after P2D has
 fallen. P1D (DAC1 onto Cs1's left plates) rises once two things have happened: the comparator
 has decided (its DONE output, a nor of the StrongARM's two outputs) and OTA1's shunt SH1 has
 released, about 10 ns after EN1. Without a decision (the first P1 after reset, or a metastable
@@ -119,7 +116,9 @@ At the CLK fall the P1 side ends in the order P1, P1D (two delay stages later), 
 and EN2 rise a non-overlap after EN1 has fallen. Each OTA's idle shunt and CMFB tie (SH1, SH2)
 is its EN delayed by six stages on both edges: it stays on for about 10 ns after EN rises, so
 that the internal supply recovers while CMC is held at VCMB, and comes on about 10 ns after EN
-has fallen.
+has fallen. A delay stage is a long-channel inverter (about 1.7 ns); each chain ends in a
+medium stage and every gate behind the clock lines has 0.5 um channels, so that no edge is much
+faster than the edge that drives it (`doc/notes/clk-soft-edges.md`).
 
 RST shorts Ci1 and Ci2, holds both OTAs off, and holds P2 and P2D high, so Cs1 tracks the input
 through reset. It is released on a CLK rise, which starts the first P1. The comparator has its
@@ -136,12 +135,13 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 - `make sim` runs the whole modulator at typical with a DC input at a quarter of full scale
   and prints the bitstream mean and the supply power. signoff's 1-minute budget for the bench
   stops it first (see Results), so `make sim` then runs the deck that signoff left in
-  `build/sim/dc/spec/dc/tt/` to the end with ngspice, which takes 40 to 50 minutes, and reads
+  `build/sim/dc/spec/dc/tt/` to the end with ngspice, which takes about 20 minutes, and reads
   its record with `measure/bitstream.py`.
 - `make test` runs the unit tests, then `signoff run` on each configuration in `signoff/`.
 - `make sizes` makes the gm/ID, delay and switch tables at tt, ss_cold and ff_hot and prints
   every transistor size with its reason; the cells carry the same numbers (`tests/test_sizes.py`).
-- `make review-r6` runs the DC bench at ss_cold with the input common mode at 0.225 and 0.275 V.
+- `make review-r6` runs the DC bench at ss_cold with the input common mode at 0.225 and 0.275 V,
+  both decks to the end side by side (about 20 minutes).
 - `signoff sim signoff/lovis.toml BENCH --corner tt` runs one bench while designing.
 
 `.ci/run` installs the pinned Python packages (`requirements.txt`) and calls `make test`.

@@ -8,16 +8,16 @@ from a model.
 
 | finding | run that answers it | result | corners run |
 |---|---|---|---|
-| R1 OTA switched by its bias gates | `settle`: first integrator inside the whole modulator (real bias, clock generator, supply switches, switches, loads), first P1 after reset, input at +FS against DAC1 at -FS (the largest step), OTA1 turned on at the phase start | error 220 ns after P1 rises: 0.232% (tt), 0.356% (ss_cold), 0.426% (ff_hot); met, but only for this case: the output still rings by about 0.5 mV near 220 ns, and the harder case of review finding W3 (the largest state with the largest opposite step) is not built yet | tt, ss_cold, ff_hot |
-| R2 CMFB switches and reference | `stab`: CMFB loop margins; `wake`: output CM of each OTA at the end of each active phase | CMFB margins 114/125/123 deg (OTA1) and 108/106/111 deg (OTA2) at tt/ss_cold/ff_hot. Output CM at the end of the second phase: OTA1 -15/-40/-46 mV, OTA2 -28/-44/-107 mV from VCM: the CM reference (VCMB) does not track the second stage, still open | tt, ss_cold, ff_hot |
-| R3 comparator fires during DAC2 | `clk`: least non-overlap over every pair and edge after release, P1D after D valid; CKC rises once P2 has fallen | least non-overlap 7.95/8.25/8.34 ns at tt/ss_cold/ff_hot; CKC about 0.6 ns after the CLK rise, after P2's fall; P1D 20.0/20.6/21.0 ns after D valid. The whole-modulator transients (`dc`, `transfer`) do not finish in their CI budget; design runs outside CI converted at every corner (dc mean error -0.0033/-0.0033/-0.0033 at tt/ss_cold/ff_hot, +0.0033/+0.0033/-0.0033 for three mismatch samples at tt, transfer -0.0067/0/0 at tt) | tt, ss_cold, ff_hot |
-| R4 reset released before the bias is up | `startup` (BIAS_OK in a 100 us supply ramp), `bias` (after PD), `wake` (BIAS_OK and RST times, two wake-ups) | BIAS_OK rises at 89.9/90.4/89.6% of the output current in a ramp and at 91.7/91.9/88.3% after PD; after PD's fall BIAS_OK comes at 1.00/1.51/0.63 us and RST is released at 1.15/1.65/0.65 us; the two wake-ups give the same first 20 bits at tt and ss_cold, and one bit differs at ff_hot, where the loop has not settled when those bits are taken (row wake_repeat, in `signoff/pending`, W4) | tt, ss_cold, ff_hot |
+| R1 OTA switched by its bias gates | `settle`: first integrator inside the whole modulator (real bias, clock generator, supply switches, switches, loads), first P1 after reset, input at +FS against DAC1 at -FS (the largest step), OTA1 turned on at the phase start | error 220 ns after P1 rises: 0.235% (tt), 0.329% (ss_cold), 0.444% (ff_hot); met, but only for this case: the output still rings by about 0.5 mV near 220 ns, and the harder case of review finding W3 (the largest state with the largest opposite step) is not built yet | tt, ss_cold, ff_hot |
+| R2 CMFB switches and reference | `stab`: CMFB loop margins; `wake`: output CM of each OTA at the end of each active phase | CMFB margins 114/117/123 deg (OTA1) and 108/106/111 deg (OTA2) at tt/ss_cold/ff_hot. Output CM at the end of the second phase: OTA1 -15/-41/-46 mV, OTA2 -28/-45/-107 mV from VCM: the CM reference (VCMB) does not track the second stage, still open | tt, ss_cold, ff_hot |
+| R3 comparator fires during DAC2 | `clk`: least non-overlap over every pair and edge after release, P1D after D valid; CKC rises once P2 has fallen | least non-overlap 7.56/7.82/7.90 ns at tt/ss_cold/ff_hot; CKC rises from the slow clock copy once P2 has fallen; P1D 15.3/13.2/17.2 ns after D valid. In the whole modulator, `transfer` runs to the end in CI at tt (mean error -0.0067/0/0 at -0.5/0/+0.5 FS); `dc` is stopped by CI for run time, and signoff's dc decks run to the end outside CI gave -0.0033/-0.0033/-0.01 at tt/ss_cold/ff_hot and -0.0033/-0.0033/-0.01 for three mismatch samples at tt. The edges' order inside those transients is not timed by a measurement of its own | tt, ss_cold, ff_hot |
+| R4 reset released before the bias is up | `startup` (BIAS_OK in a 100 us supply ramp), `bias` (after PD), `wake` (BIAS_OK and RST times, two wake-ups) | BIAS_OK rises at 89.9/90.4/89.6% of the output current in a ramp and at 91.7/91.9/88.3% after PD; after PD's fall BIAS_OK comes at 1.00/1.51/0.63 us and RST is released at 1.15/1.65/0.65 us; the two wake-ups give the same first 20 bits at every corner (row wake_repeat); at ff_hot the loop has not settled when those bits are taken (W4), so that figure holds little margin | tt, ss_cold, ff_hot |
 | R5 overload | none yet | not run: the overload detector is not built | none |
-| R6 input CM window | `dc` at ss_cold with the input CM at 0.225 and 0.275 V (`make review-r6`) | not run to the end: the whole-modulator transient runs longer than its budget | none |
+| R6 input CM window | `dc` at ss_cold with the input CM at 0.225 and 0.275 V (`make review-r6`: signoff's two decks run to the end, outside CI) | bitstream mean error -0.0033 at both, the same as at 0.25 V; 34.1 and 34.2 uW | ss_cold |
 | L1 OTA turn-on | `otaon`, then `settle` | with the shunt and CMFB tie held through turn-on, VDDI recovers in 0.1 to 0.35 ns and the OTA drives its outputs 10 to 25 ns after EN; state recovery to 0.5% takes 99/181/144 ns in `otaon` | tt, ss_cold, ff_hot |
-| B1 DAC1 delay tracking | `clk` | P1D waits for the comparator's own completion (DONE) and for OTA1's shunt to release, with a time-out three delay stages after SH1 (about 5 ns after the shunt releases) for an undecided input; decisions take 1.29/1.84/1.10 ns after CKC, and CKC to P1D is 21.5/22.8/22.2 ns, set by the shunt hold, so the delay covers the decision by construction at every corner | tt, ss_cold, ff_hot |
-| B2 OTA1 noise | `stab` prints GBW; gm1 from the sizing script | GBW 12.6/16.1/11.5 MHz; gm1 101 uS at ff_hot (sizing); the .noise run is not made | tt, ss_cold, ff_hot |
-| B3 CMFB convergence after wake-up | `wake` prints each OTA's output CM at the end of its first three phases | no refresh cycles: OTA1's CM is within 6 mV of its final value from its second phase at tt; at ff_hot OTA2's CM sits 107 to 112 mV low, the slower of the two wake-ups takes 11.9 us (the first 9.4 us), and one of the first 20 bits differs between them | tt, ss_cold, ff_hot |
+| B1 DAC1 delay tracking | `clk` | P1D waits for the comparator's own completion (DONE) and for OTA1's shunt to release, with a time-out three delay stages after SH1 (about 5 ns after the shunt releases) for an undecided input; decisions take 4.44/6.69/3.73 ns after CKC, and CKC to P1D is 20.3/21.3/21.0 ns, set by the shunt hold, so the delay covers the decision by construction at every corner | tt, ss_cold, ff_hot |
+| B2 OTA1 noise | `stab` prints GBW; gm1 from the sizing script | GBW 12.7/15.7/11.7 MHz; gm1 101 uS at ff_hot (sizing); the .noise run is not made | tt, ss_cold, ff_hot |
+| B3 CMFB convergence after wake-up | `wake` prints each OTA's output CM at the end of its first three phases | no refresh cycles: OTA1's CM is within 6 mV of its final value from its second phase at tt; at ff_hot OTA2's CM sits 107 to 112 mV low and both wake-ups take 11.9 us | tt, ss_cold, ff_hot |
 | S1 overload resets the decimator | the top level brings out RST, the PD-or-not-BIAS_OK term, as the decimator's reset | not run: no overload detector or decimator yet | none |
 | S2 wake-up counted from RST | `wake`, `tests/test_wake.py` | counted from PD's fall; the test has a case whose reset release and wake-up differ | tt, ss_cold, ff_hot |
 

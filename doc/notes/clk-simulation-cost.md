@@ -30,5 +30,12 @@ and the modulator 362; clk bench (`signoff sim`, schematic) at
 tt/ss_cold/ff_hot: non-overlap 7.95/8.25/8.34 ns, shunt hold 9.72/10.09/10.33 ns, P1D
 19.96/20.57/21.01 ns after D valid, power 5.58/4.23/9.34 uW.
 
-Open: the whole-modulator transient still stops at settings that would make it fast enough
-(`mod-newton-divergence.md`).
+With soft gates and a medium last stage in each delay chain (`clk-soft-edges.md`) the clock
+generator has 178 transistors, the comparator 41 and the modulator 362, as before. The
+whole-modulator transient now holds at gear, reltol 1e-3 and a 10 ns limit, 330 to 339
+accepted timepoints a cycle (design runs). Counted over 200 cycles of one run at tt, 60 of
+them fall in the 7.5 ns after the CLK rise and 66 in the 7.5 ns after the CLK fall (the clock
+edge, the phase switches' charge and the comparator), about 25 in each OTA's turn-on with its
+first charge transfer, about 45 in the quiet rest of the cycle at the 10 ns limit, and about
+100 in the delay chains and the gates they drive (accepted timepoints of the dc run at tt,
+cycles 100 to 300).

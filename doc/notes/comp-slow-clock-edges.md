@@ -28,3 +28,9 @@ With the change, 40 us of the dc deck at 0.25 FS ran through at tt and ff_hot at
 settings; at ss_cold, and at tt with -0.5 FS, the runs stopped earlier, at a clock edge just
 after the reset's release, where a dozen gates switch at once (`mod-newton-divergence.md`).
 The committed dc deck keeps the settings that hold.
+
+Later (`clk-soft-edges.md`): what mattered was not fast edges as such but the ratio between an
+edge and the edge that drives it. The comparator's clock nand is now at L 0.5 um and the two
+inverters behind it at 0.3 um, and O1, O2, Q and QB carry about 100, 100, 25 and 25 fF, so
+each edge is within about three times its driver's. Decisions take 4.4/6.7/3.7 ns at
+tt/ss_cold/ff_hot (clk bench, schematic), and whole runs of the dc deck hold at reltol 1e-3.

@@ -1,4 +1,4 @@
-# Whole-modulator runs stop: Newton steps diverge into NaN (open)
+# Whole-modulator runs stop: Newton steps diverge into NaN (fixed at reltol 1e-3)
 
 What failed: the whole-modulator dc deck stops with "Timestep too small ... trouble with node
 xdut.xbias.pdb" after a few microseconds, at many settings: trapezoidal and gear integration,
@@ -116,3 +116,33 @@ With this landing's cells at gear, reltol 1e-4 and a 2 ns limit, the dc deck ran
 172 us at tt, ss_cold and ff_hot and in three mismatch samples at tt (design runs, nine runs
 sharing 8 cores, 58 to 60 minutes each, about 970 accepted timepoints a cycle): mean error
 -0.0033 at each corner, +0.0033, +0.0033 and -0.0033 in the samples.
+
+## Third round: no edge much faster than its driver
+
+Read for this round: ngspice's transient loop (`src/spicelib/analysis/dctran.c`, one stored
+public version). After a step that does not converge it moves the time back, cuts the step to
+an eighth and calls the Newton loop again; nothing restores the solution of the last accepted
+timepoint, so the retry starts from the diverged iterate, as the OSDI load had suggested.
+
+A stop saved node by node (dc deck at tt, 10 ns limit, reltol 1e-3, with every gate behind the
+clock lines at L 0.5 um) showed only one delay chain moving in its last steps, with steps of
+0.5 to 0.7 ns on the chain's 2 ns edges; the step that failed was the one in which the chain's
+last edge crossed the P1 nand's threshold and P1, EN1 and OTA1's supply switches followed. At
+reltol 1e-3 ngspice's step is about a quarter of the edge that is moving, so an edge much
+faster than the one that drives it falls inside one step. The fix keeps every edge within
+about three times its driver's (`clk-soft-edges.md`): soft gates, a medium last stage in each
+delay chain, a loaded comparator.
+
+Runs, the whole 172 us of the dc deck with these cells (design runs, schematic, nine at once
+on 8 cores unless the row says otherwise):
+
+| setting | result |
+|---|---|
+| gear, reltol 1e-3, 10 ns limit | all nine run through: tt, ss_cold, ff_hot, three mismatch samples at tt, and -0.5, 0, +0.5 FS at tt; mean error -0.0033, -0.0033, -0.01; -0.0033, -0.0033, -0.01; -0.0067, 0, 0; 20 to 21 minutes each, 330 to 339 accepted timepoints a cycle, 27% of the timepoints tried rejected, 4.2 Newton iterations a timepoint |
+| trapezoidal, reltol 1e-3, 10 ns | stops at 19.3 us (ss_cold), 32.8 us (tt) and 65.3 us (ff_hot) |
+| gear, reltol 2e-3, 10 ns | stops at 17.3 us (ss_cold) and 20.8 us (tt); ff_hot runs through, 233 timepoints a cycle |
+| gear, reltol 1e-3, 20 ns limit (two to eight runs at once) | tt and ss_cold run through, 321 and 314 timepoints a cycle, 5% fewer than at 10 ns; not tried on the other cases |
+
+The dc deck now runs at gear, reltol 1e-3 and a 10 ns limit. Each run costs 15 to 20 minutes of
+a core, so CI runs the three transfer points to the end and stops the six dc runs after a
+minute (`mod-transient-run-time.md`).

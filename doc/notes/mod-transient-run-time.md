@@ -1,4 +1,4 @@
-# Whole modulator: the 320-cycle transient does not fit in CI (open)
+# Whole modulator: the 320-cycle transient takes 15 to 20 minutes (open)
 
 The dc and transfer benches simulate 172 us of the whole modulator in ngspice with the kit's
 PSP models. With the first clock generator (395 of 577 transistors) the run had not finished
@@ -40,3 +40,18 @@ aimed at, and nine of them (three corners, three mismatch samples, three transfe
 not fit CI's time on 2 cores beside the rest.
 At the settings that hold, this landing's cells ran the dc deck through at every corner and in
 three mismatch samples (58 to 60 minutes each with nine runs on 8 cores).
+
+Fourth step (this landing, `clk-soft-edges.md`): with every edge within about three times the
+edge that drives it, the dc deck holds at gear, reltol 1e-3 and a 10 ns limit over whole runs at
+every corner, in three mismatch samples and at the three transfer inputs (design runs, nine
+sharing 8 cores, 20 to 21 minutes each). The deck runs at those settings. CI runs the three
+transfer points to the end, so dc_transfer is judged in CI, and stops the six dc runs (three
+corners, three mismatch samples) after a minute: nine runs of 15 to 20 core-minutes beside the
+other benches' 50 would take about 30 minutes on 8 cores and nearly 120 on 2. Still open: a
+320-cycle run over 10 minutes. Where its time goes (`clk-simulation-cost.md`): about 330
+accepted timepoints a cycle, of which the two clock edges with the phase switches and the
+comparator take about 125, the two OTA turn-ons about 50, the quiet rest at the 10 ns limit
+about 45 and the delay chains about 100; 4.2 Newton iterations a timepoint; and about 90% of
+the time in evaluating the 362 PSP transistors. Halving it needs fewer transistors evaluated
+at every iteration (the bias block has 53, the clock generator 178) and fewer gate edges in
+sequence, not other settings: reltol 2e-3 and trapezoidal integration stop again.
