@@ -14,14 +14,17 @@ from a model.
 | R4 reset released before the bias is up | `startup` (BIAS_OK in a 100 us supply ramp), `bias` (after PD), `wake` (BIAS_OK and RST times, two wake-ups) | BIAS_OK rises at 89.9/90.4/89.6% of the output current in a ramp and at 91.7/91.9/88.3% after PD; after PD's fall BIAS_OK comes at 1.00/1.51/0.63 us and RST is released at 1.15/1.65/0.65 us; the two wake-ups give the same first 20 bits at every corner (row wake_repeat); at ff_hot the loop has not settled when those bits are taken (W4), so that figure holds little margin | tt, ss_cold, ff_hot |
 | R5 overload | none yet | not run: the overload detector is not built | none |
 | R6 input CM window | `dc` at ss_cold with the input CM at 0.225 and 0.275 V (`make review-r6`: signoff's two decks run to the end, outside CI) | bitstream mean error -0.0033 at both, the same as at 0.25 V; 34.1 and 34.2 uW | ss_cold |
-| L1 OTA turn-on | `otaon`, then `settle` | with the shunt and CMFB tie held through turn-on, VDDI recovers in 0.1 to 0.35 ns and the OTA drives its outputs 10 to 25 ns after EN; state recovery to 0.5% takes 99/181/144 ns in `otaon` | tt, ss_cold, ff_hot |
+| L1 OTA turn-on | `otaon`, then `settle` | with the shunt and CMFB tie held through turn-on, VDDI recovers in 0.1 to 0.35 ns and the OTA drives its outputs 10 to 25 ns after EN; state recovery to 0.5% takes 99/180/142 ns in `otaon` | tt, ss_cold, ff_hot |
 | B1 DAC1 delay tracking | `clk` | P1D waits for the comparator's own completion (DONE) and for OTA1's shunt to release, with a time-out three delay stages after SH1 (about 5 ns after the shunt releases) for an undecided input; decisions take 4.44/6.69/3.73 ns after CKC, and CKC to P1D is 20.3/21.3/21.0 ns, set by the shunt hold, so the delay covers the decision by construction at every corner | tt, ss_cold, ff_hot |
 | B2 OTA1 noise | `stab` prints GBW; gm1 from the sizing script | GBW 12.7/15.7/11.7 MHz; gm1 101 uS at ff_hot (sizing); the .noise run is not made | tt, ss_cold, ff_hot |
 | B3 CMFB convergence after wake-up | `wake` prints each OTA's output CM at the end of its first three phases | no refresh cycles: OTA1's CM is within 6 mV of its final value from its second phase at tt; at ff_hot OTA2's CM sits 107 to 112 mV low and both wake-ups take 11.9 us | tt, ss_cold, ff_hot |
 | S1 overload resets the decimator | the top level brings out RST, the PD-or-not-BIAS_OK term, as the decimator's reset | not run: no overload detector or decimator yet | none |
 | S2 wake-up counted from RST | `wake`, `tests/test_wake.py` | counted from PD's fall; the test has a case whose reset release and wake-up differ | tt, ss_cold, ff_hot |
 
-The figures come from the CI runs of 2026-12-23 (`.ci/run` on a clean clone, schematic), the `otaon` figures from a `signoff sim` run of 2026-12-22, and the dc and transfer design runs outside CI: transfer at tt at gear, reltol 1e-3 and a 10 ns limit (about 19 minutes each), dc at every corner and the mismatch samples at gear, reltol 1e-4 and a 2 ns limit (58 to 60 minutes each beside other runs).
+The figures come from the CI run of 2026-12-23 (`.ci/run` on a clean clone, schematic; the
+transfer figures are CI's own), the `otaon` figures from a `signoff sim` run of the same cells,
+and the dc and R6 runs from signoff's own dc decks run to the end outside CI (gear, reltol 1e-3,
+10 ns limit; 22 to 25 minutes each with up to eleven runs sharing 8 cores).
 
 ## Not yet run
 

@@ -143,6 +143,7 @@ on 8 cores unless the row says otherwise):
 | gear, reltol 2e-3, 10 ns | stops at 17.3 us (ss_cold) and 20.8 us (tt); ff_hot runs through, 233 timepoints a cycle |
 | gear, reltol 1e-3, 20 ns limit (two to eight runs at once) | tt and ss_cold run through, 321 and 314 timepoints a cycle, 5% fewer than at 10 ns; not tried on the other cases |
 
-The dc deck now runs at gear, reltol 1e-3 and a 10 ns limit. Each run costs 15 to 20 minutes of
-a core, so CI runs the three transfer points to the end and stops the six dc runs after a
-minute (`mod-transient-run-time.md`).
+The dc deck now runs at gear, reltol 1e-3 and a 10 ns limit. signoff's own decks, run to the
+end, repeat these results exactly (the same timepoint counts and means), and CI's transfer runs
+took 17.3 to 17.4 minutes each. CI runs the three transfer points to the end and stops the six
+dc runs after a minute (`mod-transient-run-time.md`).
