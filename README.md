@@ -62,6 +62,9 @@ The project's own rows, from the design review:
 | least non-overlap (>= 5 ns) | clk.nonoverlap_ns | 7.56 | 7.82 | 7.90 | clk |
 | shunt and CMFB tie held after EN (>= 5 ns) | clk.shunt_hold_ns | 8.73 | 9.03 | 9.26 | clk |
 | P1D after D valid (> 0 ns) | clk.p1d_after_d_ns | 15.3 | 13.2 | 17.2 | clk |
+| whole modulator: CKC after P2's fall (>= 0 ns) | order.ckc_after_p2_ns | 0.28 | 0.32 | 0.26 | order |
+| whole modulator: D's change after P2's fall (>= 0 ns) | order.d_after_p2_ns | 2.81 | 4.27 | 2.15 | order |
+| whole modulator: P1D after D valid (>= 0 ns) | order.p1d_after_d_ns | 16.8 | 15.5 | 18.6 | order |
 
 Figures in bold miss their limit or were not measured. The whole-modulator transient (320
 cycles, 172 us) now holds at gear, reltol 1e-3 and a 10 ns step limit at every corner, in the
@@ -153,6 +156,7 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 |---|---|---|---|
 | dc | whole modulator, DC input at 0.25 FS, 320 cycles after RST's release, start-up step hold and supply ramp from `benches/dc_sources.py`; gear, reltol 1e-3, 10 ns step limit; prints its accepted timepoints a cycle | dc.mean_err, dc.power_uw | stopped by CI after a minute; 24 to 25 min in design runs, nine sharing 8 cores |
 | transfer | the dc deck at -0.5, 0 and +0.5 FS | transfer.mean_err | 17.4 min (337 accepted timepoints a cycle) |
+| order | whole modulator, the dc deck's sources and settings for 14 us (about ten cycles after RST's release); `measure/order.py` times P2, CKC, D and P1D in each cycle (design review R3) | order.ckc_after_p2_ns, d_after_p2_ns, p1d_after_d_ns | 85 s (signoff sim) |
 | settle | whole modulator, first P1 after reset, largest DAC step (0.5 ns step limit), then the same with a 10 times slower clock for the final value | settle.err_pct | 3.3 min |
 | wake | whole modulator, PD released twice with the clock running | wake.t_wake_us (the slower wake-up), both wake-up times, BIAS_OK and RST times, CM errors, repeat_diff_bits | 6.9 min |
 | pd | whole modulator held in power-down, clock running | pd.ipd_ua | 40 s |
@@ -174,7 +178,7 @@ with 1 ns edges.
 |---|---|
 | cells/ | one SPICE subcircuit a file, `lovis_BLOCK.sp`, sizes with their reasons |
 | benches/ | ngspice decks, one a figure group |
-| measure/ | bitstream mean and power, settling error, wake-up time, clock edge timing, SNDR: product code with tests |
+| measure/ | bitstream mean and power, settling error, wake-up time, clock edge timing, edge order in the whole modulator, SNDR: product code with tests |
 | model/ | the ideal loop used to choose the coefficients; the behavioural model will start from it |
 | sizing/ | table decks and the sizing script |
 | signoff/ | the configuration, the locked limits (an unchanged copy) and the pending list |

@@ -10,7 +10,7 @@ from a model.
 |---|---|---|---|
 | R1 OTA switched by its bias gates | `settle`: first integrator inside the whole modulator (real bias, clock generator, supply switches, switches, loads), first P1 after reset, input at +FS against DAC1 at -FS (the largest step), OTA1 turned on at the phase start | error 220 ns after P1 rises: 0.235% (tt), 0.329% (ss_cold), 0.444% (ff_hot); met, but only for this case: the output still rings by about 0.5 mV near 220 ns, and the harder case of review finding W3 (the largest state with the largest opposite step) is not built yet | tt, ss_cold, ff_hot |
 | R2 CMFB switches and reference | `stab`: CMFB loop margins; `wake`: output CM of each OTA at the end of each active phase | CMFB margins 114/117/123 deg (OTA1) and 108/106/111 deg (OTA2) at tt/ss_cold/ff_hot. Output CM at the end of the second phase: OTA1 -15/-41/-46 mV, OTA2 -28/-45/-107 mV from VCM: the CM reference (VCMB) does not track the second stage, still open | tt, ss_cold, ff_hot |
-| R3 comparator fires during DAC2 | `clk`: least non-overlap over every pair and edge after release, P1D after D valid; CKC rises once P2 has fallen | least non-overlap 7.56/7.82/7.90 ns at tt/ss_cold/ff_hot; CKC rises from the slow clock copy once P2 has fallen; P1D 15.3/13.2/17.2 ns after D valid. In the whole modulator, `transfer` runs to the end in CI at tt (mean error -0.0067/0/0 at -0.5/0/+0.5 FS); `dc` is stopped by CI for run time, and signoff's dc decks run to the end outside CI gave -0.0033/-0.0033/-0.01 at tt/ss_cold/ff_hot and -0.0033/-0.0033/-0.01 for three mismatch samples at tt. The edges' order inside those transients is not timed by a measurement of its own | tt, ss_cold, ff_hot |
+| R3 comparator fires during DAC2 | `order`: the whole modulator's first 14 us (about ten cycles after RST's release), every cycle with a decision timed by `measure/order.py`; `clk`: least non-overlap over every pair and edge after release, P1D after D valid | whole modulator: CKC rises 0.28/0.32/0.26 ns after P2's fall (50% levels), D changes 2.8/4.3/2.1 ns after it, and P1D rises 16.8/15.5/18.6 ns after D and DB have both changed, at tt/ss_cold/ff_hot (15, 12 and 18 cycles, 9, 7 and 11 of them with a new decision); least non-overlap 7.56/7.82/7.90 ns at tt/ss_cold/ff_hot; CKC rises from the slow clock copy once P2 has fallen; P1D 15.3/13.2/17.2 ns after D valid. In the whole modulator, `transfer` runs to the end in CI at tt (mean error -0.0067/0/0 at -0.5/0/+0.5 FS); `dc` is stopped by CI for run time, and signoff's dc decks run to the end outside CI gave -0.0033/-0.0033/-0.01 at tt/ss_cold/ff_hot and -0.0033/-0.0033/-0.01 for three mismatch samples at tt. | tt, ss_cold, ff_hot |
 | R4 reset released before the bias is up | `startup` (BIAS_OK in a 100 us supply ramp), `bias` (after PD), `wake` (BIAS_OK and RST times, two wake-ups) | BIAS_OK rises at 89.9/90.4/89.6% of the output current in a ramp and at 91.7/91.9/88.3% after PD; after PD's fall BIAS_OK comes at 1.00/1.51/0.63 us and RST is released at 1.15/1.65/0.65 us; the two wake-ups give the same first 20 bits at every corner (row wake_repeat); at ff_hot the loop has not settled when those bits are taken (W4), so that figure holds little margin | tt, ss_cold, ff_hot |
 | R5 overload | none yet | not run: the overload detector is not built | none |
 | R6 input CM window | `dc` at ss_cold with the input CM at 0.225 and 0.275 V (`make review-r6`: signoff's two decks run to the end, outside CI) | bitstream mean error -0.0033 at both, the same as at 0.25 V; 34.1 and 34.2 uW | ss_cold |
