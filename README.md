@@ -82,10 +82,11 @@ settle bench limits its step to 0.5 ns in the fast-clock run: with 1 ns it stopp
 at a clock edge in the same way.
 
 Every figure in the tables without another note is from the schematic, in the CI run of
-2026-12-23 (`.ci/run` on a clean clone with an empty HOME, 21 minutes on 8 cores, ending SIGNOFF
-OPEN with 17 of 28 rows passed). Its runs' durations add up to about 91 core-minutes (the three
-transfer runs 52 of them, 17.3 to 17.4 minutes each), plus the six dc runs that its budget stops
-after a minute or so each; on 2 cores that is about an hour, within CI's 120 minutes.
+2026-12-23 (`.ci/run` on a clean clone with an empty HOME, 22.5 minutes on 8 cores, ending
+SIGNOFF OPEN with 20 of 31 rows passed). Its runs' durations add up to about 102 core-minutes
+(the three transfer runs 57 of them, 18.9 to 19.3 minutes each), plus the six dc runs that its
+budget stops after a minute or so each; on 2 cores that is about an hour, within CI's 120
+minutes.
 
 Rows not met, and every part of the specification not built yet, are listed with their reasons
 in `signoff/pending`, which CI prints.
@@ -155,17 +156,17 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 | bench | what it runs | figures | wall time at tt in the CI run above (up to eight runs at once on 8 cores) |
 |---|---|---|---|
 | dc | whole modulator, DC input at 0.25 FS, 320 cycles after RST's release, start-up step hold and supply ramp from `benches/dc_sources.py`; gear, reltol 1e-3, 10 ns step limit; prints its accepted timepoints a cycle | dc.mean_err, dc.power_uw | stopped by CI after a minute; 24 to 25 min in design runs, nine sharing 8 cores |
-| transfer | the dc deck at -0.5, 0 and +0.5 FS | transfer.mean_err | 17.4 min (337 accepted timepoints a cycle) |
-| order | whole modulator, the dc deck's sources and settings for 14 us (about ten cycles after RST's release); `measure/order.py` times P2, CKC, D and P1D in each cycle (design review R3) | order.ckc_after_p2_ns, d_after_p2_ns, p1d_after_d_ns | 85 s (signoff sim) |
-| settle | whole modulator, first P1 after reset, largest DAC step (0.5 ns step limit), then the same with a 10 times slower clock for the final value | settle.err_pct | 3.3 min |
-| wake | whole modulator, PD released twice with the clock running | wake.t_wake_us (the slower wake-up), both wake-up times, BIAS_OK and RST times, CM errors, repeat_diff_bits | 6.9 min |
+| transfer | the dc deck at -0.5, 0 and +0.5 FS | transfer.mean_err | 19.3 min (337 accepted timepoints a cycle) |
+| order | whole modulator, the dc deck's sources and settings for 14 us (about ten cycles after RST's release); `measure/order.py` times P2, CKC, D and P1D in each cycle (design review R3) | order.ckc_after_p2_ns, d_after_p2_ns, p1d_after_d_ns | 83 s |
+| settle | whole modulator, first P1 after reset, largest DAC step (0.5 ns step limit), then the same with a 10 times slower clock for the final value | settle.err_pct | 3.4 min |
+| wake | whole modulator, PD released twice with the clock running | wake.t_wake_us (the slower wake-up), both wake-up times, BIAS_OK and RST times, CM errors, repeat_diff_bits | 7.3 min |
 | pd | whole modulator held in power-down, clock running | pd.ipd_ua | 40 s |
 | stab | each OTA in its integrating phase, Tian-style loop breaking | stab.pm_*, GBW, DC gain | 5 s |
 | psrr | both OTAs in their integrating configuration, CMFB reset as its switched-capacitor resistor | psrr.psrr_db | 1 s a run |
 | startup | bias block, 100 us supply ramp | startup.t_start_us, BIAS_OK level and current | 8 s |
 | bias | bias block, PD release and kicks | bias.t_wake_us, bias.ipd_ua, levels | 6 s |
 | otaon | OTA1 in int1's configuration, turn-on from the cut state (a design aid: no row reads it, so `signoff run` skips it) | otaon.t_on_ns, recovery times, CM error | 8 s |
-| clk | clock generator with comparator, 4.1 us with the reset released at about 1 us; edges timed by `measure/edges.py` | clk.nonoverlap_ns, shunt hold, bottom-plate delay, P1D timing, decision time, power | 62 s |
+| clk | clock generator with comparator, 4.1 us with the reset released at about 1 us; edges timed by `measure/edges.py` | clk.nonoverlap_ns, shunt hold, bottom-plate delay, P1D timing, decision time, power | 66 s |
 | comp | comparator alone (not in CI: its deck uses only VDDD, so `signoff` refuses it across corners) | comp.t_dec_ns, kickback, offset | about 1 min |
 
 Each whole-modulator bench ramps both supplies in 200 ns from 0 V, feeds the inputs through

@@ -145,5 +145,5 @@ on 8 cores unless the row says otherwise):
 
 The dc deck now runs at gear, reltol 1e-3 and a 10 ns limit. signoff's own decks, run to the
 end, repeat these results exactly (the same timepoint counts and means), and CI's transfer runs
-took 17.3 to 17.4 minutes each. CI runs the three transfer points to the end and stops the six
+took 17.3 to 19.3 minutes each. CI runs the three transfer points to the end and stops the six
 dc runs after a minute (`mod-transient-run-time.md`).

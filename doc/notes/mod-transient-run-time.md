@@ -46,10 +46,10 @@ edge that drives it, the dc deck holds at gear, reltol 1e-3 and a 10 ns limit ov
 every corner, in three mismatch samples and at the three transfer inputs (design runs, nine
 sharing 8 cores, 20 to 21 minutes each). The deck runs at those settings. CI runs the three
 transfer points to the end, so dc_transfer is judged in CI, and stops the six dc runs (three
-corners, three mismatch samples) after a minute: nine runs of about 17 core-minutes each (the
-transfer runs in CI took 17.3 to 17.4 minutes) beside the other benches' 40 would take over 30
-minutes on 8 cores, where the ninth run waits for a core, and about 100 on 2. The CI run of
-2026-12-23 took 21 minutes on 8 cores. Still open: a
+corners, three mismatch samples) after a minute: nine runs of 17 to 19 core-minutes each (the
+transfer runs took 17.3 to 17.4 minutes in one CI run and 18.9 to 19.3 in the next) beside the
+other benches' 45 would take over 30 minutes on 8 cores, where the ninth run waits for a core,
+and over 100 on 2. The last CI run of 2026-12-23 took 22.5 minutes on 8 cores. Still open: a
 320-cycle run over 10 minutes. Where its time goes (`clk-simulation-cost.md`): about 330
 accepted timepoints a cycle, of which the two clock edges with the phase switches and the
 comparator take about 125, the two OTA turn-ons about 50, the quiet rest at the 10 ns limit
