@@ -5,38 +5,8 @@
 * gear, reltol 1e-3 and a 10 ns step limit, as in benches/dc.sp (doc/notes/clk-soft-edges.md)
 .option method=gear reltol=1e-3
 
-XDUT vdda 0 vddd 0 vinp vinn vrefp vrefn vcm clk pd dout rst lovis_mod
-
-* SUPPLIES AND STEP HOLD
-* the supply ramp and the start-up step hold of the dc deck, from benches/dc_sources.py
-.include benches/dc_sources.inc
-RDDA vdda_s vdda 1
-RDDD vddd_s vddd 1
-
-* INPUT: 0.25 of the 0.3 V differential full scale, 1 kOhm a side; D changes often
-VINP vinp_s 0 {vin_cm + 0.15*vin_fs}
-VINN vinn_s 0 {vin_cm - 0.15*vin_fs}
-RINP vinp_s vinp 1k
-RINN vinn_s vinn 1k
-
-* REFERENCES: 100 Ohm and 1 nF at the pin
-VREFP vrefp_s 0 0.4
-VREFN vrefn_s 0 0.1
-VCM vcm_s 0 0.25
-RREFP vrefp_s vrefp 100
-RREFN vrefn_s vrefn 100
-RCM vcm_s vcm 100
-CREFP vrefp 0 1n
-CREFN vrefn 0 1n
-CCM vcm 0 1n
-
-* CLOCK 2 MHz, 1 ns edges; PD low from the start
-VCLK clk_s 0 PULSE(0 {vddd} 250n 1n 1n 249n 500n)
-RCLK clk_s clk 50
-VPD pd 0 0
-
-* decimator input as load
-CDOUT dout 0 10f
+* the dc deck's modulator, sources and load, at 0.25 FS, where D changes often
+.include benches/mod_harness.inc
 
 .control
 save v(vddd) v(clk) v(rst) v(xdut.p1) v(xdut.p2) v(xdut.ckc) v(xdut.d) v(xdut.db) v(xdut.p1d)

@@ -3,7 +3,9 @@ import sys
 
 import numpy as np
 
-from measure.waveform import read_wrdata, column, crossings, average, record_path, reset_release
+from measure import waveform
+from measure.waveform import (read_wrdata, column, crossings, average, record_path, reset_release,
+                              within, each_edge)
 
 # columns of the clk bench's wrdata record, in any order
 COLUMNS = (
@@ -36,19 +38,7 @@ def edges(data, vddd, signal, edge, fraction=EDGE_LEVEL):
 
 
 def changes(data, vddd, signal):
-    rises = edges(data, vddd, signal, "rise")
-    return np.sort(np.concatenate((rises, edges(data, vddd, signal, "fall"))))
-
-
-def within(times, start, stop):
-    return times[(times >= start) & (times < stop)]
-
-
-def each_edge(times, start, stop, what):
-    found = within(times, start, stop)
-    if len(found) == 0:
-        raise ValueError(f"no {what} in the cycle from {start * 1e9:.2f} ns")
-    return found
+    return waveform.changes(column(data, "time"), column(data, f"v({signal})"), EDGE_LEVEL * vddd)
 
 
 def next_edge(times, after, stop, what):
@@ -59,16 +49,8 @@ def next_edge(times, after, stop, what):
 
 
 def cycle_starts(data, vddd, release):
-    # RST falls just after the CLK rise that starts the first P1
-    p1_rises = edges(data, vddd, "p1", "rise")
-    p1_rises = p1_rises[p1_rises > release]
-    if len(p1_rises) == 0:
-        raise ValueError("no P1 after the reset's release")
-    clk_rises = edges(data, vddd, "clk", "rise")
-    before = np.nonzero(clk_rises < p1_rises[0])[0]
-    if len(before) == 0:
-        raise ValueError("no CLK rise before the first P1 after the release")
-    starts = clk_rises[before[-1]:]
+    starts = waveform.cycle_starts(column(data, "time"), column(data, "v(clk)"),
+                                   column(data, "v(p1)"), EDGE_LEVEL * vddd, release)
     if len(starts) < 3:
         raise ValueError("the record ends before the second cycle after the release is whole")
     return starts

@@ -14,9 +14,8 @@ Figures, each the least over the measured cycles, at 50% of VDDD:
 import argparse
 import sys
 
-import numpy as np
-
-from measure.waveform import column, crossings, read_wrdata, record_path, reset_release
+from measure.waveform import (changes, column, crossings, cycle_starts, each_edge, read_wrdata,
+                              record_path, reset_release, within)
 
 # the whole-modulator deck's record: top-level nodes, and lovis_mod's nets inside XDUT
 COLUMNS = (
@@ -25,39 +24,6 @@ COLUMNS = (
 )
 FIGURES = ("ckc_after_p2_ns", "d_after_p2_ns", "p1d_after_d_ns", "cycles", "d_changes")
 EDGE_LEVEL = 0.5
-
-
-def edges(data, vddd, name, edge):
-    return crossings(column(data, "time"), column(data, name), EDGE_LEVEL * vddd, edge)
-
-
-def changes(data, vddd, name):
-    return np.sort(np.concatenate((edges(data, vddd, name, "rise"),
-                                   edges(data, vddd, name, "fall"))))
-
-
-def inside(times, start, stop):
-    return times[(times >= start) & (times < stop)]
-
-
-def first_in(times, start, stop, what):
-    found = inside(times, start, stop)
-    if len(found) == 0:
-        raise ValueError(f"no {what} in the cycle from {start * 1e9:.2f} ns")
-    return found[0]
-
-
-def cycle_starts(data, vddd, release):
-    """CLK rises from the one that starts the first P1 after the reset's release."""
-    p1_rises = edges(data, vddd, "v(xdut.p1)", "rise")
-    p1_rises = p1_rises[p1_rises > release]
-    if len(p1_rises) == 0:
-        raise ValueError("no P1 after the reset's release")
-    clk_rises = edges(data, vddd, "v(clk)", "rise")
-    before = np.nonzero(clk_rises < p1_rises[0])[0]
-    if len(before) == 0:
-        raise ValueError("no CLK rise before the first P1 after the release")
-    return clk_rises[before[-1]:]
 
 
 def measure(path):
@@ -72,26 +38,27 @@ def measure(path):
 
     # the first cycle after the release has no decision (the comparator's reset is held half a
     # cycle longer); the last, partial cycle is left out
-    starts = cycle_starts(data, vddd, release)
+    level = EDGE_LEVEL * vddd
+    starts = cycle_starts(t, column(data, "v(clk)"), column(data, "v(xdut.p1)"), level, release)
     cycles = list(zip(starts[1:-1], starts[2:]))
     if len(cycles) < 3:
         raise ValueError(f"{len(cycles)} whole cycles with a decision; at least 3 are needed")
 
-    p2_falls = edges(data, vddd, "v(xdut.p2)", "fall")
-    ckc_rises = edges(data, vddd, "v(xdut.ckc)", "rise")
-    p1d_rises = edges(data, vddd, "v(xdut.p1d)", "rise")
-    d_changes = changes(data, vddd, "v(xdut.d)")
-    db_changes = changes(data, vddd, "v(xdut.db)")
+    p2_falls = crossings(t, column(data, "v(xdut.p2)"), level, "fall")
+    ckc_rises = crossings(t, column(data, "v(xdut.ckc)"), level, "rise")
+    p1d_rises = crossings(t, column(data, "v(xdut.p1d)"), level, "rise")
+    d_changes = changes(t, column(data, "v(xdut.d)"), level)
+    db_changes = changes(t, column(data, "v(xdut.db)"), level)
 
     ckc_after_p2, d_after_p2, p1d_after_d = [], [], []
     for start, stop in cycles:
         where = f"the cycle from {start * 1e9:.2f} ns"
-        p2 = first_in(p2_falls, start, stop, "P2 fall")
-        ckc = first_in(ckc_rises, start, stop, "CKC rise")
-        p1d = first_in(p1d_rises, start, stop, "P1D rise")
+        p2 = each_edge(p2_falls, start, stop, "P2 fall")[0]
+        ckc = each_edge(ckc_rises, start, stop, "CKC rise")[0]
+        p1d = each_edge(p1d_rises, start, stop, "P1D rise")[0]
         ckc_after_p2.append(ckc - p2)
-        d = inside(d_changes, start, stop)
-        db = inside(db_changes, start, stop)
+        d = within(d_changes, start, stop)
+        db = within(db_changes, start, stop)
         if len(d) > 1 or len(db) > 1:
             raise ValueError(f"D changes {len(d)} times and DB {len(db)} times in {where}")
         if len(d) != len(db):

@@ -56,6 +56,37 @@ def crossings(t, v, level, edge):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def changes(t, v, level):
+    """Times where v crosses level either way, in order."""
+    return np.sort(np.concatenate((crossings(t, v, level, "rise"), crossings(t, v, level, "fall"))))
+
+
+def within(times, start, stop):
+    return times[(times >= start) & (times < stop)]
+
+
+def each_edge(times, start, stop, what):
+    """The edges in [start, stop); a cycle without one is an error."""
+    found = within(times, start, stop)
+    if len(found) == 0:
+        raise ValueError(f"no {what} in the cycle from {start * 1e9:.2f} ns")
+    return found
+
+
+def cycle_starts(t, clk, p1, level, release):
+    """CLK rises from the one that starts the first P1 after the reset's release (RST falls
+    just after that CLK rise)."""
+    p1_rises = crossings(t, p1, level, "rise")
+    p1_rises = p1_rises[p1_rises > release]
+    if len(p1_rises) == 0:
+        raise ValueError("no P1 after the reset's release")
+    clk_rises = crossings(t, clk, level, "rise")
+    before = np.nonzero(clk_rises < p1_rises[0])[0]
+    if len(before) == 0:
+        raise ValueError("no CLK rise before the first P1 after the release")
+    return clk_rises[before[-1]:]
+
+
 def average(t, v, start, stop):
     """Time average of v over [start, stop], trapezoidal on the simulator's own grid."""
     if not t[0] <= start < stop <= t[-1]:

@@ -37,5 +37,8 @@ def test_step_hold_spans_the_reset_release_at_every_corner():
     assert all(b - a == 4 for a, b in zip(times, times[1:]))
 
 
-def test_dc_deck_includes_it():
-    assert ".include benches/dc_sources.inc" in (BENCHES / "dc.sp").read_text()
+def test_whole_modulator_decks_include_it():
+    # dc.sp and order.sp take their sources from the shared harness, which includes this file
+    assert ".include benches/dc_sources.inc" in (BENCHES / "mod_harness.inc").read_text()
+    for deck in ("dc.sp", "order.sp"):
+        assert ".include benches/mod_harness.inc" in (BENCHES / deck).read_text(), deck
