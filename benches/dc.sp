@@ -12,9 +12,8 @@
 .control
 save v(clk) v(dout) v(rst) i(vdda) i(vddd) v(vdda_s) v(vddd_s) v(vinp_s) v(vinn_s) v(vrefp_s) v(vrefn_s)
 tran 1n 172u 0 10n
-* simulation cost: accepted timepoints a clock cycle
-let points_per_cycle = length(time) / 344
-echo "points_per_cycle = $&points_per_cycle"
+* simulation cost, read by measure/cost.py
+rusage traniter tranpoints accept rejected > cost.txt
 set wr_singlescale
 set wr_vecnames
 wrdata dc.dat v(clk) v(dout) v(rst) i(vdda) i(vddd) v(vdda_s) v(vddd_s) v(vinp_s) v(vinn_s) v(vrefp_s) v(vrefn_s)

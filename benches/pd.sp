@@ -3,21 +3,22 @@
 
 XDUT vdda 0 vddd 0 vinp vinn vrefp vrefn vcm clk pd dout rst lovis_mod
 
-* supplies ramp up in 200 ns: the operating point is then the all-off state
+* supplies, inputs, references and PD ramp up together in 200 ns: the operating point is
+* then the all-zero state, which ngspice finds at every corner
 VDDA vdda_s 0 PWL(0 0 200n {vdd})
 RDDA vdda_s vdda 1
 VDDD vddd_s 0 PWL(0 0 200n {vddd})
 RDDD vddd_s vddd 1
 
 * INPUT at a quarter of full scale, 1 kOhm a side
-VINP vinp_s 0 0.2875
-VINN vinn_s 0 0.2125
+VINP vinp_s 0 PWL(0 0 200n 0.2875)
+VINN vinn_s 0 PWL(0 0 200n 0.2125)
 RINP vinp_s vinp 1k
 RINN vinn_s vinn 1k
 
-VREFP vrefp_s 0 0.4
-VREFN vrefn_s 0 0.1
-VCM vcm_s 0 0.25
+VREFP vrefp_s 0 PWL(0 0 200n 0.4)
+VREFN vrefn_s 0 PWL(0 0 200n 0.1)
+VCM vcm_s 0 PWL(0 0 200n 0.25)
 RREFP vrefp_s vrefp 100
 RREFN vrefn_s vrefn 100
 RCM vcm_s vcm 100
@@ -27,8 +28,8 @@ CCM vcm 0 1n
 
 VCLK clk_s 0 PULSE(0 {vddd} 250n 1n 1n 249n 500n)
 RCLK clk_s clk 50
-* PD high from the start
-VPD pd 0 {vddd}
+* PD high from the start, rising with VDDD
+VPD pd 0 PWL(0 0 200n {vddd})
 CDOUT dout 0 10f
 
 .control

@@ -8,22 +8,23 @@
 XDUT vdda 0 vddd 0 vinp vinn vrefp vrefn vcm clk pd dout rst lovis_mod
 
 * SUPPLIES
-* supplies ramp up in 200 ns: the operating point is then the all-off state
+* supplies, inputs, references and PD ramp up together in 200 ns: the operating point is
+* then the all-zero state, which ngspice finds at every corner
 VDDA vdda_s 0 PWL(0 0 200n {vdd})
 RDDA vdda_s vdda 1
 VDDD vddd_s 0 PWL(0 0 200n {vddd})
 RDDD vddd_s vddd 1
 
 * INPUT +full scale, 1 kOhm a side
-VINP vinp_s 0 0.4
-VINN vinn_s 0 0.1
+VINP vinp_s 0 PWL(0 0 200n 0.4)
+VINN vinn_s 0 PWL(0 0 200n 0.1)
 RINP vinp_s vinp 1k
 RINN vinn_s vinn 1k
 
 * REFERENCES: 100 Ohm and 1 nF at the pin
-VREFP vrefp_s 0 0.4
-VREFN vrefn_s 0 0.1
-VCM vcm_s 0 0.25
+VREFP vrefp_s 0 PWL(0 0 200n 0.4)
+VREFN vrefn_s 0 PWL(0 0 200n 0.1)
+VCM vcm_s 0 PWL(0 0 200n 0.25)
 RREFP vrefp_s vrefp 100
 RREFN vrefn_s vrefn 100
 RCM vcm_s vcm 100

@@ -8,9 +8,9 @@ RELEASE = 2.0e-6
 
 
 def bits_waveform(t, bits, delay=30e-9):
-    """DOUT holding bits[k] through cycle k, which starts at the k-th CLK rise after RELEASE."""
-    rises = np.arange(RELEASE + w.PERIOD / 2 - w.PERIOD / 2, t[-1], w.PERIOD)
-    rises = rises[rises >= RELEASE]
+    """DOUT holding bits[k] through cycle k, which starts at the k-th CLK rise after RELEASE
+    (w.clock rises at PERIOD / 2 past each multiple of PERIOD)."""
+    rises = np.arange(RELEASE + w.PERIOD / 2, t[-1], w.PERIOD)
     dout = np.zeros_like(t)
     for k, start in enumerate(rises):
         if k >= len(bits):
@@ -24,7 +24,7 @@ def supply_ramp(t, stop=200e-9):
 
 
 def make_record(path, bits, vin=0.075, vref=0.3, idda=-10e-6, iddd=-5e-6, stop=None, rst=None, dout=None,
-                supply=None):
+                supply=None, sources=None):
     stop = stop or RELEASE + (len(bits) + 1) * w.PERIOD
     t = w.time_grid(stop)
     columns = {
@@ -41,6 +41,9 @@ def make_record(path, bits, vin=0.075, vref=0.3, idda=-10e-6, iddd=-5e-6, stop=N
         "v(vrefp_s)": np.full_like(t, 0.25 + vref / 2),
         "v(vrefn_s)": np.full_like(t, 0.25 - vref / 2),
     }
+    if sources is not None:
+        for name in ("v(vinp_s)", "v(vinn_s)", "v(vrefp_s)", "v(vrefn_s)"):
+            columns[name] = columns[name] * sources(t)
     w.write(path, columns)
 
 
@@ -161,4 +164,69 @@ def test_supply_down_at_the_end_fails(tmp_path):
     path = tmp_path / "dc.dat"
     make_record(path, pattern(0.0), supply=lambda t: np.zeros_like(t))
     with pytest.raises(ValueError, match="not up"):
+        bitstream.measure(path)
+
+
+def test_reset_rising_again_fails(tmp_path):
+    # one cycle of reset in the middle of the counted bits, as a latch flipped by the solver gives
+    path = tmp_path / "dc.dat"
+    again = RELEASE + 100 * w.PERIOD + 20e-9
+    make_record(path, pattern(0.0), rst=lambda t: np.where(
+        (t < RELEASE + 2e-9) | ((t > again) & (t < again + w.PERIOD)), w.VDDD, 0.0))
+    with pytest.raises(ValueError, match="asserted again"):
+        bitstream.measure(path)
+
+
+def test_dout_change_inside_the_window_passes(tmp_path):
+    # bits_waveform changes DOUT 30 ns after each CLK rise, inside the 50 ns window
+    path = tmp_path / "dc.dat"
+    make_record(path, np.array([(-1.0) ** k for k in range(322)]))
+    assert bitstream.measure(path)["mean"] == pytest.approx(0.0, abs=1e-12)
+
+
+def dout_with_extra_change(when, width=40e-9):
+    """Alternating bits, with DOUT inverted for width from when."""
+    bits = np.array([(-1.0) ** k for k in range(322)])
+
+    def dout(t):
+        base = bits_waveform(t, bits)
+        flip = (t >= when) & (t < when + width)
+        return np.where(flip, w.VDDD - base, base)
+    return dout
+
+
+def test_dout_change_late_in_the_cycle_fails(tmp_path):
+    # a flip 200 ns after a CLK rise and back before the CLK fall: the bits read at the falls
+    # are unchanged, so only the window check can see it
+    path = tmp_path / "dc.dat"
+    rise = RELEASE + w.PERIOD / 2 + 150 * w.PERIOD
+    make_record(path, pattern(0.0), dout=dout_with_extra_change(rise + 200e-9))
+    with pytest.raises(ValueError, match="decision window"):
+        bitstream.measure(path)
+
+
+def test_dout_change_just_past_the_window_fails(tmp_path):
+    # the window is 50 ns: a change 60 ns after the rise is refused, one at 30 ns is not
+    path = tmp_path / "dc.dat"
+    rise = RELEASE + w.PERIOD / 2 + 150 * w.PERIOD
+    make_record(path, pattern(0.0), dout=dout_with_extra_change(rise + 60e-9))
+    with pytest.raises(ValueError, match="decision window"):
+        bitstream.measure(path)
+
+
+def test_sources_ramping_from_zero(tmp_path):
+    # the benches ramp inputs and references from 0 V with the supplies: the ideal is read over
+    # the counted bits, not over the ramp
+    path = tmp_path / "dc.dat"
+    make_record(path, pattern(0.3), vin=-0.15, sources=lambda t: np.clip(t / 200e-9, 0.0, 1.0))
+    result = bitstream.measure(path)
+    assert result["ideal"] == pytest.approx(-0.5, abs=1e-9)
+    assert result["mean_err"] == pytest.approx(0.8, abs=1e-9)
+
+
+def test_reference_down_inside_the_counted_bits_fails(tmp_path):
+    path = tmp_path / "dc.dat"
+    drop = RELEASE + 100 * w.PERIOD
+    make_record(path, pattern(0.0), sources=lambda t: np.where((t > drop) & (t < drop + w.PERIOD), 0.0, 1.0))
+    with pytest.raises(ValueError, match="reference source is zero"):
         bitstream.measure(path)
