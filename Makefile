@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test unit signoff tables sizes ideal review-r6 clean
+.PHONY: sim test unit signoff tables sizes count ideal review-r6 clean
 
 # the whole modulator at typical, DC input at a quarter of full scale: bitstream mean, supply
 # power and the run's cost
@@ -26,6 +26,10 @@ tables:
 
 sizes: tables
 	$(PYTHON) -m sizing.size
+
+# MOS count of every cell: each is evaluated at every Newton iteration of a run
+count:
+	$(PYTHON) -m sizing.count
 
 ideal:
 	$(PYTHON) -m model.ideal
