@@ -8,11 +8,12 @@ VDDD vddd 0 PWL(0 0 50n {vddd})
 VCM vcm 0 0.25
 
 * CLOCK, POWER-DOWN AND BIAS_OK
-* 2 MHz with 1 ns edges through 1 kOhm; PD falls at 200 ns, BIAS_OK rises at 600 ns
+* 2 MHz with 1 ns edges through 1 kOhm; PD rises with VDDD (the operating point is then the
+* all-zero state), falls at 200 ns; BIAS_OK rises at 600 ns
 * PD and BIAS_OK come from the analog domain, at VDDA level
 VCLK clks 0 PULSE(0 {vddd} 50n 1n 1n 249n 500n)
 RCLK clks clk 1k
-VPD pds 0 PWL(0 {vdd} 200n {vdd} 201n 0)
+VPD pds 0 PWL(0 0 50n {vdd} 200n {vdd} 201n 0)
 RPD pds pd 1k
 VBOK boks 0 PWL(0 0 600n 0 601n {vdd})
 RBOK boks bias_ok 1k

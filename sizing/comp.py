@@ -1,4 +1,4 @@
-"""Sizes of the comparator (lovis_comp) and the clock generator's delays (lovis_clkgen)."""
+"""Sizes of the comparator (lovis_comp)."""
 
 import csv
 import math
@@ -19,22 +19,6 @@ L_LATCH_N_UM = 0.5
 L_LATCH_P_UM = 0.26
 VSG_PAIR = 0.85          # 0.25 V inputs, tail near VDDD at ss_cold
 
-# delays of the clock generator: chains of one long-channel inverter stage (lovis_dly). The
-# stage delay is from benches/clk.sp at tt with the first cut of these chains: five stages and
-# a nand gave nonoverlap_ns 7.95, two stages and a nor gave bottom_plate_ns 2.94, six stages
-# and an inverter gave shunt_hold_ns 9.7.
-STAGE_NS = 1.6
-LOGIC_NS = 0.3
-L_STAGE_UM = 2.0
-L_LAST_UM = 1.2
-L_GATE_UM = 0.5
-NONOVERLAP_TARGET_NS = 7.0   # 5 ns at ff_hot with margin, 10% to 10% of VDDD
-BOTTOM_PLATE_TARGET_NS = 3.0
-HOLD_TARGET_NS = 9.0         # shunt held while the OTA's internal supply recovers
-# time-out: P1D comes this long after OTA1's shunt releases when the comparator has not decided
-# (a ramp into an inverter was cheaper, but a slow edge into a fast gate makes ngspice's Newton
-# steps diverge: doc/notes/mod-newton-divergence.md)
-TIMEOUT_AFTER_SHUNT_NS = 4.5
 
 def table(corner):
     path = TABLES / f"gmid_{corner}.csv"
@@ -87,54 +71,31 @@ def size():
     rows.append(("comp XMT tail switch", w_tail, 0.13, 2,
                  f"{2 * i_pair * 1e6:.0f} uA of the pair at 0.3 V drop, ss_cold"))
 
-    rows.append(("comp XMR1-4 reset switches", 0.3, 0.13, 1,
-                 "shortest and narrow: least channel charge at the opening edge; straight to "
-                 "ground, so O1 and O2 reach the latch gates with fast edges"))
-    rows.append(("comp XMTN tail gate pull-down", 0.5, 0.3, 1,
-                 "0.3 um: the tail's edge about 0.15 ns, within three times the nand's 0.4 ns"))
-    rows.append(("comp XMCPA XMCPB nand pull-ups", 1.0, 0.5, 1,
-                 "0.5 um like the clock generator's gates: edges near 0.4 ns, which ngspice "
-                 "follows at reltol 1e-3"))
-    rows.append(("comp XMQ* XMB* set-reset latch", 1.5, 0.13, 1,
-                 "pmos of the nor latch; O1 and O2 see equal loads"))
-    rows.append(("comp XMDP XMEP output buffers", 2.0, 0.13, 2,
+    rows.append(("comp XMR1 XMR2 reset switches", 0.3, 0.13, 1,
+                 "on O1 and O2 only, shortest and narrow: least channel charge at the opening "
+                 "edge; X1 and X2 discharge through the cross-coupled pmos"))
+    rows.append(("comp XMC1 XMC2 reset hold of O2 and its twin", 0.5, 0.13, 1,
+                 "RST holds O2 low so that a decision under reset agrees with D cleared; the "
+                 "twin, always off, keeps O1 and O2 loaded alike"))
+    rows.append(("comp XMKN clock inverter", 0.5, 0.3, 1,
+                 "0.3 um: CKB's edges about 0.15 ns, within three times CKC's"))
+    rows.append(("comp XMKP clock inverter", 1.0, 0.3, 1, "twice the nmos width"))
+    rows.append(("comp XMAP XMBP XMCP output inverters", 1.0, 0.13, 1,
+                 "O1 and O2 each see one equal inverter: a load that does not depend on the last "
+                 "decision"))
+    rows.append(("comp XMAN XMBN XMCN output inverters", 0.5, 0.13, 1, "half the pmos width"))
+    rows.append(("comp XMEP1 XMEP2 completion nand pull-ups", 0.3, 1.0, 1,
+                 "slow rise of DONE: D and DB settle before DAC1 acts"))
+    rows.append(("comp XMEN1 XMEN2 completion nand pull-downs", 1.0, 0.5, 1, "series pair"))
+    rows.append(("comp XMWU output latch write-up", 1.0, 0.13, 1,
+                 "O2's decision raises D, a hundred times the keeper"))
+    rows.append(("comp XMWD XMRD output latch write-down and reset", 0.5, 0.13, 1,
+                 "O1's decision or RST lowers D"))
+    rows.append(("comp XMDP DB driver", 2.0, 0.13, 2,
                  "50 fF of dac switch gates in about 0.2 ns (delay table, 4x inverter at 100 fF)"))
-
-    # delays of the clock generator: chains of lovis_dly, odd counts where the logic wants the
-    # edge inverted
-    stages = math.ceil((NONOVERLAP_TARGET_NS - LOGIC_NS) / STAGE_NS)
-    stages += 1 - stages % 2
-    rows.append(("clkgen delay stages, each non-overlap chain, the last lovis_dlym", stages, L_STAGE_UM, 1,
-                 f"{stages} x {STAGE_NS} ns and a gate: {NONOVERLAP_TARGET_NS:.0f} ns target, inverting"))
-    stages = 2 * math.ceil((BOTTOM_PLATE_TARGET_NS - LOGIC_NS) / STAGE_NS / 2)
-    rows.append(("clkgen delay stages, each bottom-plate chain, the last lovis_dlym", stages, L_STAGE_UM, 1,
-                 f"{stages} x {STAGE_NS} ns and a nor: {BOTTOM_PLATE_TARGET_NS:.0f} ns target"))
-    stages = 2 * math.ceil((HOLD_TARGET_NS - LOGIC_NS) / STAGE_NS / 2)
-    rows.append(("clkgen delay stages, each shunt-hold chain, the last lovis_dlym", stages, L_STAGE_UM, 1,
-                 f"{stages} x {STAGE_NS} ns: {HOLD_TARGET_NS:.0f} ns target on both edges"))
-    rows.append(("dly XMN", 0.3, L_STAGE_UM, 1,
-                 "long channel: slow, soft edge that ngspice follows in short steps"))
-    rows.append(("dly XMP", 0.6, L_STAGE_UM, 1, "twice the nmos width for equal edges"))
-    # each chain ends in one medium stage, so that no edge is over about three times faster
-    # than the edge that drives it (doc/notes/clk-soft-edges.md)
-    rows.append(("dlym XMN", 0.3, L_LAST_UM, 1,
-                 f"last stage of each chain: {L_LAST_UM} um, about a third of a stage's edge time"))
-    rows.append(("dlym XMP", 0.6, L_LAST_UM, 1, "twice the nmos width for equal edges"))
-    rows.append(("inv XMN", 0.5, L_GATE_UM, 1,
-                 f"every gate behind a chain at {L_GATE_UM} um: edges of 0.3 to 0.5 ns"))
-    rows.append(("inv XMP", 1.0, L_GATE_UM, 1, "twice the nmos width for equal edges"))
-    rows.append(("invf XMN", 0.5, 0.13, 1,
-                 "the reset latches' clock stays fast: their clocks must not overlap"))
-    # the chain starts at SH1, E1D's complement, so it inverts: an odd count
-    stages = math.ceil(TIMEOUT_AFTER_SHUNT_NS / STAGE_NS)
-    stages += 1 - stages % 2
-    rows.append(("clkgen delay stages, time-out chain, the last lovis_dlym", stages, L_STAGE_UM, 1,
-                 f"{stages} x {STAGE_NS} ns after SH1 falls: "
-                 f"{TIMEOUT_AFTER_SHUNT_NS} ns target, inverting"))
-    rows.append(("latch XMIN XMIP input switch", 0.5, 0.13, 1,
-                 "overrides nothing: the feedback switch is open while it conducts"))
-    rows.append(("comp XMVN1 XMVN2 completion nor pull-downs", 0.3, 0.5, 1,
-                 "slow fall of DN: D settles before DONE rises"))
+    rows.append(("comp XMHP XMHN output latch keeper", 0.15, 8.0, 1,
+                 "under 4 uA at any corner: in a 1 ns step it moves D's 40 fF by 0.1 V at most, "
+                 "so one failed Newton step cannot flip the stored decision"))
     return rows
 
 

@@ -6,9 +6,9 @@ Run sizing/tables.py first; the cells carry the same numbers (tests/test_sizes.p
 import re
 import sys
 
-from sizing import bias, comp, ota, switches
+from sizing import bias, clkgen, comp, ota, switches
 
-MODULES = [bias, ota, comp, switches]
+MODULES = [bias, ota, comp, clkgen, switches]
 
 
 def normalise(row):

@@ -1,0 +1,20 @@
+# Bias block cut to 35 MOS: settling and wake-up worse at ff_hot (not adopted)
+
+What was tried: the bias block cut from 53 to 35 MOS to lower the whole modulator's simulation
+cost. The slew boost and its control (13 MOS and a capacitor) gave way to output branches at
+three times the load convention's current, so that VBP and VCMB slew back from VDDA after PD on
+their own; the headroom detector became one long, fully-on pmos against a core copy; VBN's
+branch became a copy of the VBP diode; the second PD inverter and two clamps went.
+
+What it gave (schematic, `signoff sim`, bias block variant in the whole modulator otherwise as
+landed): the bias, startup and pd rows held at tt, ss_cold and ff_hot (bias.t_wake_us 2.75,
+3.54 and 2.08 us; BIAS_OK at 87 to 91% of the current; pd.ipd_ua 0.18 at ff_hot), but
+settle.err_pct at ff_hot rose from 0.45 to 0.81% (limit 0.5%) and wake.t_wake_us at ff_hot from
+11.9 to 12.9 us. The bias current rose from 11.8 to 26.6 uA at tt, about 18 uW more.
+
+Cause: not traced. The settle and wake runs differ from the landed ones only in the bias block;
+the likely path is the bias lines' behaviour after reset (stronger diodes, no boost), which
+moves OTA1's operating point in the first phases. The cost saved was small: 18 of 362 MOS, about
+5% of the PSP evaluations a cycle.
+
+Fix: none adopted. The landed bias block stays; its 53 MOS are counted in the run's cost.
