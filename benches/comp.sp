@@ -1,4 +1,4 @@
-Lovis comparator: decision time, power, kickback, reset and offset at the comparator's own load
+Lovis comparator: decision time, power, kickback and reset at the comparator's own load
 .param vdm=1m
 
 * SUPPLIES
@@ -8,16 +8,10 @@ VDRV vdrv 0 {vddd}
 
 * INPUTS
 * OTA2 stand-in: 20 kOhm a side at 0.25 V common mode, polarity alternating each cycle
-VINP srcp1 0 PWL(0 {0.25+vdm/2} 545n {0.25+vdm/2} 555n {0.25-vdm/2} 1045n {0.25-vdm/2} 1055n {0.25+vdm/2}
+VINP srcp 0 PWL(0 {0.25+vdm/2} 545n {0.25+vdm/2} 555n {0.25-vdm/2} 1045n {0.25-vdm/2} 1055n {0.25+vdm/2}
 + 1545n {0.25+vdm/2} 1555n {0.25-vdm/2} 2045n {0.25-vdm/2} 2055n {0.25+vdm/2}) AC 1
 VINN srcn 0 PWL(0 {0.25-vdm/2} 545n {0.25-vdm/2} 555n {0.25+vdm/2} 1045n {0.25+vdm/2} 1055n {0.25-vdm/2}
 + 1545n {0.25-vdm/2} 1555n {0.25+vdm/2} 2045n {0.25+vdm/2} 2055n {0.25-vdm/2})
-* offset search only: VOFS adds a differential level, and BPRE a pulse around the first
-* decision that sets the comparator's previous decision (amplitude VAMP, zero otherwise)
-VOFS srcp srcp2 DC 0
-BPRE srcp2 srcp1 V = v(pre) * v(amp)
-VPU pre 0 PULSE(0 1 200n 1n 1n 300n 2000n)
-VAMP amp 0 DC 0
 RINP srcp inp 20k
 RINN srcn inn 20k
 
@@ -121,48 +115,6 @@ end
 echo "cin_ff = $cin_text"
 if d0 > -1 and d2 > -1
   echo "d_reset_ok = $&d_reset_ok"
-end
-
-* OFFSET
-* the input difference at which the second decision (800 ns) turns D over, found by bisection
-* over +-20 mV to 20 uV, once after a high and once after a low first decision: vos_mv is the
-* mean of the two, hyst_mv their difference. Run it with the kit's mismatch corners and a
-* seed for each sample
-set vsup_text = "$&vsup"
-set ok_os = 1
-foreach pre 30m -30m
-  alter vamp dc = $pre
-  set lo = -20m
-  set hi = 20m
-  repeat 11
-    let mid = ($lo + $hi) / 2
-    set mid_text = "$&mid"
-    alter vofs dc = $mid_text
-    tran 0.1n 1000n 0 1n
-    let dfin = -9
-    meas tran dfin FIND v(d) AT=1000n
-    if dfin < -5
-      set ok_os = 0
-    end
-    if dfin > 0.5 * $vsup_text
-      set hi = $mid_text
-    else
-      set lo = $mid_text
-    end
-  end
-  * the alternating source gives -vdm (1 mV) at the second decision
-  let th = ($lo + $hi) / 2 - 1m
-  if $pre > 0
-    set th_hi = "$&th"
-  else
-    set th_lo = "$&th"
-  end
-end
-let vos_mv = 1e3 * ($th_hi + $th_lo) / 2
-let hyst_mv = 1e3 * ($th_lo - $th_hi)
-if $ok_os > 0
-  echo "vos_mv = $&vos_mv"
-  echo "hyst_mv = $&hyst_mv"
 end
 .endc
 .end

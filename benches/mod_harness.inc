@@ -1,6 +1,6 @@
-* Lovis whole modulator in its conversion harness, shared by benches/dc.sp and benches/order.sp:
+* Lovis whole modulator in its conversion harness, used by benches/dc.sp (dc and transfer):
 * the supply ramp and start-up step hold, inputs at vin_fs and vin_cm (each deck's .param),
-* references, clock and the decimator's load. Each deck keeps its own settings and records.
+* references, clock and the decimator's load.
 
 XDUT vdda 0 vddd 0 vinp vinn vrefp vrefn vcm clk pd dout rst lovis_mod
 
@@ -12,18 +12,15 @@ RDDA vdda_s vdda 1
 RDDD vddd_s vddd 1
 
 * INPUT: 0.3 V differential full scale, 1 kOhm a side
-* every source starts at 0 V and rises with the supplies, so the operating point at the start is
-* the all-zero state, which ngspice finds at every corner (at ss_cold it found none with the
-* inputs and references already up)
-VINP vinp_s 0 PWL(0 0 200n {vin_cm + 0.15*vin_fs})
-VINN vinn_s 0 PWL(0 0 200n {vin_cm - 0.15*vin_fs})
+VINP vinp_s 0 {vin_cm + 0.15*vin_fs}
+VINN vinn_s 0 {vin_cm - 0.15*vin_fs}
 RINP vinp_s vinp 1k
 RINN vinn_s vinn 1k
 
 * REFERENCES: 100 Ohm and 1 nF at the pin
-VREFP vrefp_s 0 PWL(0 0 200n 0.4)
-VREFN vrefn_s 0 PWL(0 0 200n 0.1)
-VCM vcm_s 0 PWL(0 0 200n 0.25)
+VREFP vrefp_s 0 0.4
+VREFN vrefn_s 0 0.1
+VCM vcm_s 0 0.25
 RREFP vrefp_s vrefp 100
 RREFN vrefn_s vrefn 100
 RCM vcm_s vcm 100

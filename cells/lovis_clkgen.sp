@@ -47,10 +47,8 @@ XP2NA P2N CBS P2Y VSSD sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XP2NB P2Y S2D VSSD VSSD sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XP2NC P2N RST VSSD VSSD sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XP2D VDDD VSSD P2N P2 lovis_inv4
-* P2D falls two delay stages after P2; the first stage's pmos, whose edge sets the delay, is
-* longer than lovis_dly's, for a bottom-plate delay of 3 to 5 ns at every corner
-XB21P B2_1 P2 VDDD VDDD sg13_lv_pmos w=0.6u l=2.8u ng=1 as=0.2p ad=0.2p ps=1.9u pd=1.9u
-XB21N B2_1 P2 VSSD VSSD sg13_lv_nmos w=0.3u l=3.8u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* P2D falls two delay stages after P2
+XB21 VDDD VSSD P2 B2_1 lovis_dly
 XB22 VDDD VSSD B2_1 P2L lovis_dlym
 XP2F VDDD VSSD P2 P2L P2DN lovis_nor2
 XP2G VDDD VSSD P2DN P2D lovis_inv4
@@ -69,10 +67,8 @@ XD14 VDDD VSSD D1_3 D1_4 lovis_dly
 XD15 VDDD VSSD D1_4 S1D lovis_dlym
 XP1A VDDD VSSD CS S1D RSTN P1N lovis_nand3
 XP1B VDDD VSSD P1N P1 lovis_inv4
-* P1S is P1 stretched by two delay stages at its fall: P1D falls on it; the first stage as in
-* P2D's chain
-XB11P B1_1 P1 VDDD VDDD sg13_lv_pmos w=0.6u l=2.8u ng=1 as=0.2p ad=0.2p ps=1.9u pd=1.9u
-XB11N B1_1 P1 VSSD VSSD sg13_lv_nmos w=0.3u l=3.8u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* P1S is P1 stretched by two delay stages at its fall: P1D falls on it
+XB11 VDDD VSSD P1 B1_1 lovis_dly
 XB12 VDDD VSSD B1_1 P1L lovis_dlym
 XP1C VDDD VSSD P1 P1L P1SN lovis_nor2
 XP1E VDDD VSSD P1SN P1S lovis_inv

@@ -1,16 +1,28 @@
-* StrongARM comparator with PMOS input pair and a weakly kept output latch
+* StrongARM comparator with PMOS input pair and NOR set-reset latch
 .subckt lovis_comp VDDD VSSD INP INN CKC RST D DB DONE
 
-* CLOCK
-* 0.3 um: CKB's edges about 0.15 ns, within three times CKC's
-XMKP CKB CKC VDDD VDDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMKN CKB CKC VSSD VSSD sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* INTERNAL CLOCK
+* evaluation is held off while RST is high, so the StrongARM stays in reset
+XMRBP RSTB RST VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRBN RSTB RST VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* nand with equal edges, L 0.5 um like the clock generator's gates (about 0.4 ns); the two
+* inverters behind it at 0.3 um (about 0.15 ns), and O1, O2, Q and QB loaded, so that no edge
+* here is over about three times faster than the one that drives it: ngspice's Newton steps
+* then hold at reltol 1e-3 (doc/notes/clk-soft-edges.md). The kickback of the clock edges lands
+* on OTA2's output while OTA2 drives it (decision) or while its shunt holds it at VCM (reset)
+XMCPA CKB CKC VDDD VDDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCPB CKB RSTB VDDD VDDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCNA CKB CKC NCK VSSD sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCNB NCK RSTB VSSD VSSD sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKP CKBB CKB VDDD VDDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKN CKBB CKB VSSD VSSD sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 0.3 um: the tail turns on in about 0.15 ns
+XMTP CKT CKBB VDDD VDDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMTN CKT CKBB VSSD VSSD sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * STRONGARM
-* no load capacitor on O1, O2 or D: the whole modulator runs without them at tt, ss_cold and
-* ff_hot (doc/notes/comp-latch-flip.md)
 * tail switch: 170 uA of the pair at 0.3 V drop, ss_cold
-XMT TAIL CKB VDDD VDDD sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+XMT TAIL CKT VDDD VDDD sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 * input pair: sigma(dVt) 2.0 mV for the pair at WL 2.4 um2
 XM1 X1 INP TAIL VDDD sg13_lv_pmos w=6u l=0.4u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
 XM2 X2 INN TAIL VDDD sg13_lv_pmos w=6u l=0.4u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
@@ -20,46 +32,50 @@ XM4 O2 O1 X2 VDDD sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 * cross-coupled nmos, WL 1 um2 for matching
 XM5 O1 O2 VSSD VSSD sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM6 O2 O1 VSSD VSSD sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* reset switches on O1 and O2 only: X1 and X2 discharge through XM3 and XM4
+* reset switches: short, so little channel charge at the opening edge; straight to ground, so
+* O1 and O2 fall fast into the latch gates
 XMR1 O1 CKB VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMR2 O2 CKB VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-* RST holds O2 low, so that every decision under reset is O1's and agrees with D cleared: one
-* already made holds when RST falls before CKC does
-XMC2 O2 RST VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* its twin on O1, always off: the pair's large overdrive turns 1 fF of imbalance on O1 and O2
-* into about 10 mV of offset
-XMC1 O1 VSSD VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMR3 X1 CKB VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMR4 X2 CKB VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
-* OUTPUT INVERTERS
-* O1 and O2 see only these equal inverters, whose outputs are high at every reset: their load
-* does not depend on the last decision, so the comparator has no hysteresis from it
-XMAP O1B O1 VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMAN O1B O1 VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMBP O2B O2 VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMBN O2B O2 VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMCP O1S O1B VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCN O1S O1B VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* regeneration load, about 100 fF a side: the regeneration time constant near 0.2 ns, longer than
+* ngspice's step there; decisions take 3.7 to 6.7 ns (clk bench), well inside the 15 ns budget
+XCO1 O1 VSSD cap_cmim w=8u l=8u
+XCO2 O2 VSSD cap_cmim w=8u l=8u
+
+* SET-RESET LATCH
+* O2 high sets Q (INP above INN); O1 or RST clears it
+* Q = nor(O1, RST, QB)
+XMQP1 QP1 O1 VDDD VDDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMQP2 QP2 RST QP1 VDDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMQP3 Q QB QP2 VDDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMQN1 Q O1 VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMQN2 Q RST VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMQN3 Q QB VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* QB = nor(O2, Q); O2 sees the same load as O1
+XMBP1 BP1 O2 VDDD VDDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMBP2 QB Q BP1 VDDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMBN1 QB O2 VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMBN2 QB Q VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* about 25 fF a side: the latch flips in about 0.2 ns
+XCQ Q VSSD cap_cmim w=4u l=4u
+XCQB QB VSSD cap_cmim w=4u l=4u
+
+* OUTPUT BUFFERS
+* 2x inverters for about 50 fF of dac switch gates
+XMDP D QB VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u
+XMDN D QB VSSD VSSD sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMEP DB Q VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u
+XMEN DB Q VSSD VSSD sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * COMPLETION
-* DONE = nand(O1B, O2B); slow pull-ups, so that D and DB settle first
-XMEP1 DONE O1B VDDD VDDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMEP2 DONE O2B VDDD VDDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMEN1 DONE O1B EN VSSD sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMEN2 EN O2B VSSD VSSD sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* OUTPUT LATCH
-* a decision writes D from both sides, and nothing fights the write but the keeper: O2 raises
-* D through XMWU, O1 lowers it through XMWD; RST clears D
-XMWU D O2B VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMWD D O1S VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMRD D RST VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* DB for about 50 fF of dac switch gates
-XMDP DB D VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u
-XMDN DB D VSSD VSSD sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* keeper from DB back to D, under 4 uA at any corner: in a 1 ns step, about the longest that
-* meets a clock edge, it moves D's 40 fF by 0.1 V at most, and D's capacitance over the step
-* outweighs the loop's conductance about fivefold, so a failed Newton step cannot flip the
-* stored decision (doc/notes/comp-latch-flip.md). Every write beats it fiftyfold
-XMHP D DB VDDD VDDD sg13_lv_pmos w=0.15u l=8u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMHN D DB VSSD VSSD sg13_lv_nmos w=0.15u l=8u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+* DONE rises once either output has risen; its slow nor lets D settle before DAC1 acts
+XMVP1 VX O1 VDDD VDDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMVP2 DN O2 VX VDDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMVN1 DN O1 VSSD VSSD sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMVN2 DN O2 VSSD VSSD sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMVOP DONE DN VDDD VDDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMVON DONE DN VSSD VSSD sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends lovis_comp

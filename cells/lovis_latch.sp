@@ -3,10 +3,6 @@
 * input switch
 XMIN M G D VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMIP M GB D VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* storage: about 25 fF on M against a feedback switch of under 1 uA, so that no state the
-* feedback alone would have to build within one solver step (10 ns at most) is a solution: a
-* diverged Newton iterate cannot come back with M flipped
-XCM M VSS cap_cmim w=4u l=4u
 * QB = nor(M, S)
 XMG1P QX M VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMG2P QB S QX VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -14,7 +10,7 @@ XMG1N QB M VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=
 XMG2N QB S VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMQP Q QB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.9u pd=1.9u
 XMQN Q QB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-* feedback switch, closed while the input switch is open: weak and long, so it only keeps M
-XMFN M GB Q VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMFP M G Q VDD sg13_lv_pmos w=0.15u l=4u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+* feedback switch, closed while the input switch is open: no fight on a write
+XMFN M GB Q VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMFP M G Q VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 .ends lovis_latch

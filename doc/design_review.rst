@@ -1,7 +1,9 @@
 Design review of the Lovis plan
 ===============================
 
-The plan was reviewed twice against the specification by reading, before circuit work. The
+The plan was reviewed twice against the specification by reading, before circuit work, and
+once more after the whole modulator first converted on transistors, on its run cost (X1 to X6)
+and on the plan's amended simulation-cost budget (C1 to C5). The
 first round worked ordinary operation, limits and mode changes, and the budgets; the second
 worked over-range input and the wake-up definition. Each case below held for the plan. The
 fix is now part of the design, and the last column names the bench, test or run that covers it.
@@ -86,3 +88,73 @@ Results of those runs are in ``doc/review.md``.
      - ``wake.t_wake_us`` is counted from PD's fall until the bias and both integrators are
        settled after RST's release; RST's release stays the origin of the discarded cycles.
      - ``wake`` and ``tests/test_wake.py`` (a case whose reset release and wake-up differ).
+   * - X1
+     - A 320-cycle whole-modulator run costs 17 to 19 core-minutes (about 690,000 PSP
+       evaluations a cycle), so nine of them do not fit CI's 120 minutes on a 2-core machine.
+     - high
+     - Fewer MOS and fewer edges in series after each clock edge, at most about 420,000
+       evaluations a cycle; the dc deck prints its counts a cycle.
+     - ``dc`` prints ``iterations_per_cycle``, ``points_per_cycle``, ``rejected_per_cycle``,
+       ``mos`` and ``psp_evals_per_cycle`` (``measure/cost.py``); the budget is not met yet and
+       stands in ``signoff/pending`` with three recorded attempts.
+   * - X2
+     - The bitstream rows are judged only on design runs outside CI.
+     - high
+     - The dc bench runs to the end in CI at every corner and mismatch sample.
+     - ``dc`` and ``transfer`` in CI.
+   * - X3
+     - Operating points reached only by ngspice's transient fallback leave latches and floating
+       nodes undefined at the start of a bench.
+     - medium
+     - Every source of the settle, pd, wake, order and clk benches starts at 0 V with the
+       supplies. The dc and transfer benches keep their start: ramped, a dc run stopped.
+     - A 300 ns start of each bench at each corner; CI's notes. The dc start stays open in
+       ``signoff/pending``.
+   * - X4
+     - ``make sim`` ran a stopped deck by hand for 20 minutes.
+     - medium
+     - ``make sim`` is one ``signoff sim`` of ``dc`` at tt that runs to the end.
+     - ``make sim``.
+   * - X5
+     - About 100 fF on the comparator's O1 and O2 and 25 fF on Q and QB only for the simulator.
+     - low
+     - Kept for now: a 30-MOS comparator without them stopped the whole-modulator dc run at tt
+       at a decision, in a run that also carried other changes (``doc/notes/comp-lean-stops.md``).
+     - ``dc`` at tt with that comparator (design run); open in ``signoff/pending``.
+   * - X6
+     - A latch holding state across a clock edge flipped inside one diverged solver step, and RST
+       rose again.
+     - high
+     - The bitstream measurement refuses a record with RST rising again or DOUT changing outside
+       its decision window. Storage that one bad step cannot overturn, in the reset latches and the
+       comparator's set-reset latch, is not adopted yet (``doc/notes/clk-latch-flip.md``,
+       ``signoff/pending``).
+     - ``dc`` and ``transfer`` at every corner and sample; ``tests/test_bitstream.py``.
+   * - C1
+     - The named levers could not reach 10 core-minutes a run.
+     - high
+     - Budget 12 core-minutes (about 420,000 evaluations a cycle), counted over the whole
+       modulator, the bias, the comparator and rejected steps included.
+     - ``dc``'s counts at every corner.
+   * - C2
+     - Twelve whole-modulator runs do not fit CI on 2 cores.
+     - high
+     - The model's agreement rides on the dc run (``dc.model_diff``): nine runs, not twelve.
+     - CI's total in the README.
+   * - C3
+     - The overload detector was missing from the cost budget.
+     - medium
+     - At most about 30 MOS, counted in the run's budget.
+     - Not built yet: listed in ``signoff/pending``.
+   * - C4
+     - A setting that held in a few runs stopped in others.
+     - medium
+     - Each adopted circuit or setting first runs the nine whole-modulator cases to the end.
+     - The nine design runs before CI (``doc/notes/mod-transient-run-time.md``).
+   * - C5
+     - Nothing held the bottom-plate delay (2.6 to 3.0 ns against the plan's 3 to 5 ns).
+     - low
+     - A longer first stage in each bottom-plate chain (3.7 to 4.1 ns in the ``clk`` bench), not
+       adopted yet: whole runs stopped with it (``doc/notes/clk-shared-delays.md``).
+     - A row of the project's own on ``clk.bottom_plate_ns`` comes with the change; until then
+       ``signoff/pending``.

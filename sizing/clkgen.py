@@ -12,7 +12,7 @@ L_STAGE_UM = 2.0
 L_LAST_UM = 1.2
 L_GATE_UM = 0.5
 NONOVERLAP_TARGET_NS = 7.0   # 5 ns at ff_hot with margin, 10% to 10% of VDDD
-BOTTOM_PLATE_TARGET_NS = 3.5  # the plan asks 3 to 5 ns at every corner
+BOTTOM_PLATE_TARGET_NS = 3.0
 HOLD_TARGET_NS = 9.0         # shunt held while the OTA's internal supply recovers
 # time-out: P1D comes this long after OTA1's shunt releases when the comparator has not decided
 # (a ramp into an inverter was cheaper, but a slow edge into a fast gate makes ngspice's Newton
@@ -28,14 +28,9 @@ def size():
     stages += 1 - stages % 2
     rows.append(("clkgen delay stages, each non-overlap chain, the last lovis_dlym", stages, L_STAGE_UM, 1,
                  f"{stages} x {STAGE_NS} ns and a gate: {NONOVERLAP_TARGET_NS:.0f} ns target, inverting"))
-    # two stages and a nor, the first one longer than lovis_dly: 2.6 to 3.0 ns with two plain
-    # stages (benches/clk.sp), so its pmos, whose edge sets the delay, is 1.4 times as long
-    rows.append(("clkgen delay stages, each bottom-plate chain, the last lovis_dlym", 2, L_STAGE_UM, 1,
-                 f"a long stage, a medium one and a nor: {BOTTOM_PLATE_TARGET_NS} ns target"))
-    rows.append(("clkgen XB21P XB11P bottom-plate first stage", 0.6, 2.8, 1,
-                 "1.4 times lovis_dly's length: P2D and P1D trail by 3 to 5 ns"))
-    rows.append(("clkgen XB21N XB11N bottom-plate first stage", 0.3, 3.8, 1,
-                 "its edge follows P2's and P1's rise, which no gate times: long and slow is harmless"))
+    stages = 2 * math.ceil((BOTTOM_PLATE_TARGET_NS - LOGIC_NS) / STAGE_NS / 2)
+    rows.append(("clkgen delay stages, each bottom-plate chain, the last lovis_dlym", stages, L_STAGE_UM, 1,
+                 f"{stages} x {STAGE_NS} ns and a nor: {BOTTOM_PLATE_TARGET_NS:.0f} ns target"))
     stages = 2 * math.ceil((HOLD_TARGET_NS - LOGIC_NS) / STAGE_NS / 2)
     rows.append(("clkgen delay stages, each shunt-hold chain, the last lovis_dlym", stages, L_STAGE_UM, 1,
                  f"{stages} x {STAGE_NS} ns: {HOLD_TARGET_NS:.0f} ns target on both edges"))
@@ -60,10 +55,6 @@ def size():
                  f"{TIMEOUT_AFTER_SHUNT_NS} ns target, inverting"))
     rows.append(("latch XMIN XMIP input switch", 0.5, 0.13, 1,
                  "overrides nothing: the feedback switch is open while it conducts"))
-    rows.append(("latch XMFN XMFP feedback switch", 0.15, 4.0, 1,
-                 "weak and long: it only keeps M, so one failed solver step cannot flip it"))
-    rows.append(("latch XCM storage", 4, 4, 1,
-                 "about 25 fF on M: over a 10 ns step it outweighs the feedback switch"))
     return rows
 
 

@@ -71,31 +71,21 @@ def size():
     rows.append(("comp XMT tail switch", w_tail, 0.13, 2,
                  f"{2 * i_pair * 1e6:.0f} uA of the pair at 0.3 V drop, ss_cold"))
 
-    rows.append(("comp XMR1 XMR2 reset switches", 0.3, 0.13, 1,
-                 "on O1 and O2 only, shortest and narrow: least channel charge at the opening "
-                 "edge; X1 and X2 discharge through the cross-coupled pmos"))
-    rows.append(("comp XMC1 XMC2 reset hold of O2 and its twin", 0.5, 0.13, 1,
-                 "RST holds O2 low so that a decision under reset agrees with D cleared; the "
-                 "twin, always off, keeps O1 and O2 loaded alike"))
-    rows.append(("comp XMKN clock inverter", 0.5, 0.3, 1,
-                 "0.3 um: CKB's edges about 0.15 ns, within three times CKC's"))
-    rows.append(("comp XMKP clock inverter", 1.0, 0.3, 1, "twice the nmos width"))
-    rows.append(("comp XMAP XMBP XMCP output inverters", 1.0, 0.13, 1,
-                 "O1 and O2 each see one equal inverter: a load that does not depend on the last "
-                 "decision"))
-    rows.append(("comp XMAN XMBN XMCN output inverters", 0.5, 0.13, 1, "half the pmos width"))
-    rows.append(("comp XMEP1 XMEP2 completion nand pull-ups", 0.3, 1.0, 1,
-                 "slow rise of DONE: D and DB settle before DAC1 acts"))
-    rows.append(("comp XMEN1 XMEN2 completion nand pull-downs", 1.0, 0.5, 1, "series pair"))
-    rows.append(("comp XMWU output latch write-up", 1.0, 0.13, 1,
-                 "O2's decision raises D, a hundred times the keeper"))
-    rows.append(("comp XMWD XMRD output latch write-down and reset", 0.5, 0.13, 1,
-                 "O1's decision or RST lowers D"))
-    rows.append(("comp XMDP DB driver", 2.0, 0.13, 2,
+    rows.append(("comp XMR1-4 reset switches", 0.3, 0.13, 1,
+                 "shortest and narrow: least channel charge at the opening edge; straight to "
+                 "ground, so O1 and O2 reach the latch gates with fast edges"))
+    rows.append(("comp XMTN tail gate pull-down", 0.5, 0.3, 1,
+                 "0.3 um: the tail's edge about 0.15 ns, within three times the nand's 0.4 ns"))
+    rows.append(("comp XMCPA XMCPB nand pull-ups", 1.0, 0.5, 1,
+                 "0.5 um like the clock generator's gates: edges near 0.4 ns, which ngspice "
+                 "follows at reltol 1e-3"))
+    rows.append(("comp XMQ* XMB* set-reset latch", 1.5, 0.13, 1,
+                 "pmos of the nor latch; O1 and O2 see equal loads"))
+    rows.append(("comp XMDP XMEP output buffers", 2.0, 0.13, 2,
                  "50 fF of dac switch gates in about 0.2 ns (delay table, 4x inverter at 100 fF)"))
-    rows.append(("comp XMHP XMHN output latch keeper", 0.15, 8.0, 1,
-                 "under 4 uA at any corner: in a 1 ns step it moves D's 40 fF by 0.1 V at most, "
-                 "so one failed Newton step cannot flip the stored decision"))
+
+    rows.append(("comp XMVN1 XMVN2 completion nor pull-downs", 0.3, 0.5, 1,
+                 "slow fall of DN: D settles before DONE rises"))
     return rows
 
 

@@ -110,8 +110,8 @@ with it one for one.
 ## Timing
 
 One 500 ns cycle starts at a CLK rise. P2 falls, P2D two delay stages later (bottom-plate
-sampling), and CKC rises as soon as P2 is low: the comparator decides on OTA2's output, which P2
-has frozen, within 4 to 7 ns. P1 and EN1 rise a non-overlap (five delay stages) after P2D has
+sampling, 2.6 to 3.0 ns), and CKC rises as soon as P2 is low: the comparator decides on OTA2's
+output, which P2 has frozen, within 4 to 7 ns. P1 and EN1 rise a non-overlap (five delay stages) after P2D has
 fallen. P1D (DAC1 onto Cs1's left plates) rises once two things have happened: the comparator
 has decided (its DONE output, a nor of the StrongARM's two outputs) and OTA1's shunt SH1 has
 released, about 10 ns after EN1. Without a decision (the first P1 after reset, or a metastable
@@ -138,15 +138,15 @@ the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 - `make sim` runs the whole modulator at typical with a DC input at a quarter of full scale
-  and prints the bitstream mean and the supply power. signoff's 1-minute budget for the bench
-  stops it first (see Results), so `make sim` then runs the deck that signoff left in
-  `build/sim/dc/spec/dc/tt/` to the end with ngspice, which takes about 20 minutes, and reads
-  its record with `measure/bitstream.py`.
+  (one `signoff sim` of the dc bench, about 20 minutes) and prints the bitstream mean, the
+  supply power and the run's cost a clock cycle. Until the behavioural model is built it ends
+  with an error, since the model_agreement row that the dc bench also serves gets no figure.
 - `make test` runs the unit tests, then `signoff run` on each configuration in `signoff/`.
 - `make sizes` makes the gm/ID, delay and switch tables at tt, ss_cold and ff_hot and prints
   every transistor size with its reason; the cells carry the same numbers (`tests/test_sizes.py`).
 - `make review-r6` runs the DC bench at ss_cold with the input common mode at 0.225 and 0.275 V,
-  both decks to the end side by side (about 20 minutes).
+  both runs side by side (about 20 minutes).
+- `make count` prints the MOS count of every cell, its subcircuits included.
 - `signoff sim signoff/lovis.toml BENCH --corner tt` runs one bench while designing.
 
 `.ci/run` installs the pinned Python packages (`requirements.txt`) and calls `make test`.
@@ -155,7 +155,7 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | bench | what it runs | figures | wall time at tt in the CI run above (up to eight runs at once on 8 cores) |
 |---|---|---|---|
-| dc | whole modulator, DC input at 0.25 FS, 320 cycles after RST's release, start-up step hold and supply ramp from `benches/dc_sources.py`; gear, reltol 1e-3, 10 ns step limit; prints its accepted timepoints a cycle | dc.mean_err, dc.power_uw | stopped by CI after a minute; 24 to 25 min in design runs, nine sharing 8 cores |
+| dc | whole modulator, DC input at 0.25 FS, 320 cycles after RST's release, start-up step hold and supply ramp from `benches/dc_sources.py`; gear, reltol 1e-3, 10 ns step limit; `measure/cost.py` reads ngspice's counts | dc.mean_err, dc.power_uw, iterations_per_cycle, points_per_cycle, rejected_per_cycle, mos, psp_evals_per_cycle | stopped by CI after a minute; 24 to 25 min in design runs, nine sharing 8 cores |
 | transfer | the dc deck at -0.5, 0 and +0.5 FS | transfer.mean_err | 19.3 min (337 accepted timepoints a cycle) |
 | order | whole modulator, the dc deck's sources and settings for 14 us (about ten cycles after RST's release); `measure/order.py` times P2, CKC, D and P1D in each cycle (design review R3) | order.ckc_after_p2_ns, d_after_p2_ns, p1d_after_d_ns | 83 s |
 | settle | whole modulator, first P1 after reset, largest DAC step (0.5 ns step limit), then the same with a 10 times slower clock for the final value | settle.err_pct | 3.4 min |
@@ -169,9 +169,12 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 | clk | clock generator with comparator, 4.1 us with the reset released at about 1 us; edges timed by `measure/edges.py` | clk.nonoverlap_ns, shunt hold, bottom-plate delay, P1D timing, decision time, power | 66 s |
 | comp | comparator alone (not in CI: its deck uses only VDDD, so `signoff` refuses it across corners) | comp.t_dec_ns, kickback, offset | about 1 min |
 
-Each whole-modulator bench ramps both supplies in 200 ns from 0 V, feeds the inputs through
-1 kOhm and the references through 100 Ohm with 1 nF at each pin, and clocks through 50 Ohm
-with 1 ns edges.
+Each whole-modulator bench ramps both supplies, the inputs, the references and PD together in
+200 ns from 0 V, so that the operating point at the start is the all-zero state at every corner
+(`doc/notes/bench-start-state.md`), feeds the inputs through 1 kOhm and the references through
+100 Ohm with 1 nF at each pin, and clocks through 50 Ohm with 1 ns edges. The dc and transfer
+records are refused when RST rises again after its release or DOUT changes later than 50 ns
+after a CLK rise.
 
 ## Layout of the repository
 

@@ -14,5 +14,13 @@ BIAS_OK at their levels through VDDD's ramp in the same way.
 Fix: every source of these benches starts at 0 V and rises with the supplies (200 ns, 50 ns in
 the clk bench), so the operating point at time zero is the all-zero state, which ngspice finds
 at once at every corner (the same 300 ns check, run again at ss_cold: converged in all five).
-measure/bitstream.py now reads the ideal input over the counted bits, since the sources are at
-0 V at the start of the record.
+The order bench carries its own copy of the dc deck's harness for this, with the ramped
+sources. measure/bitstream.py reads the ideal input over the counted bits, so it serves either
+start.
+
+Not fixed: the dc and transfer benches, whose harness has the same start and the same fallback
+at ss_cold. With the ramped sources in that harness too, the dc run at ss_cold stopped at
+56.75 us ("timestep too small", on a CLK rise; design run of signoff's deck), while the landed
+start has run the nine whole-modulator cases to the end (`mod-newton-divergence.md`, third
+part). The whole runs hold or stop on small numerical differences, so the dc deck keeps the
+start that has held, and the fallback stays noted there.

@@ -34,7 +34,3 @@ edge and the edge that drives it. The comparator's clock nand is now at L 0.5 um
 inverters behind it at 0.3 um, and O1, O2, Q and QB carry about 100, 100, 25 and 25 fF, so
 each edge is within about three times its driver's. Decisions take 4.4/6.7/3.7 ns at
 tt/ss_cold/ff_hot (clk bench, schematic), and whole runs of the dc deck hold at reltol 1e-3.
-
-Later still (`comp-latch-flip.md`): the 30-transistor cell has no load capacitor, and the
-whole-modulator profile runs without one at tt, ss_cold and ff_hot; decisions take 2.95, 3.53
-and 2.71 ns to DONE (clk bench, schematic).

@@ -57,3 +57,27 @@ about 45 and the delay chains about 100; 4.2 Newton iterations a timepoint; and 
 the time in evaluating the 362 PSP transistors. Halving it needs fewer transistors evaluated
 at every iteration (the bias block has 53, the clock generator 178) and fewer gate edges in
 sequence, not other settings: reltol 2e-3 and trapezoidal integration stop again.
+
+Fifth step: the cost counted, and three attempts to cut it. The dc deck now writes ngspice's
+counts (`rusage`), and `measure/cost.py` prints Newton iterations, accepted and rejected
+timepoints and PSP evaluations (MOS of lovis_mod times iterations) a clock cycle over the whole
+run. The plan's budget is about 420,000 evaluations a cycle (12 core-minutes a run). Each
+attempt below was measured first on 40 cycles of the dc deck (10 to 30 us, gear, reltol 1e-3,
+10 ns limit, schematic):
+
+| attempt | corner | Newton iterations / PSP evaluations a cycle | result |
+|---|---|---|---|
+| landed cells (362 MOS) | tt | 1,992 / 721,000 | the reference |
+| 1. comparator of 30 MOS, no simulator loads (`comp-lean-stops.md`) | tt, ss_cold, ff_hot | 1,948 / 684,000; 1,887 / 662,000; 1,962 / 689,000 | the whole 172 us dc run at tt stopped at 93.75 us; not adopted |
+| 2. bias block of 35 MOS (`bias-trim-settle.md`) | tt | 1,986 / 683,000 (344 MOS) | settling at ff_hot 0.81%, not adopted |
+| 3. clock generator of 131 to 137 MOS with shared, slower delays (`clk-shared-delays.md`) | tt, ss_cold, ff_hot | 2,028 to 2,185 iterations, 602,000 to 688,000; runs stop at tt and ss_cold | not adopted |
+| reset latches with 25 fF storage and the landed comparator, longer bottom-plate stage | nine whole runs | dc at ff_hot stopped at 30.75 us, transfer at 0 FS at 25.75 us | not adopted (`clk-latch-flip.md`) |
+| settings: 20 ns step limit in place of 10 ns | tt, ss_cold | 1,971 / 714,000; 1,874 / 678,000 | 1 to 3%, not adopted |
+| settings: itl4 5, 15 or 30 | tt | the same counts to the last digit | no effect |
+
+Fewer devices cut the evaluations in proportion, but the iterations a cycle did not fall: about
+150 accepted timepoints fall in the 35 ns after each CLK rise and 130 in the 30 ns after each
+fall, where the clock edge, the phase drivers, the comparator and the OTA turn-ons move at once,
+and only about 45 in the quiet rest of the cycle. A run that meets the budget needs fewer
+iterations at the clock edges themselves (slower clock lines with non-overlapping edges for the
+reset latches, fewer fast drivers), which none of the three attempts reached.
