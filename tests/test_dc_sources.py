@@ -38,7 +38,8 @@ def test_step_hold_spans_the_reset_release_at_every_corner():
 
 
 def test_whole_modulator_decks_include_it():
-    # dc.sp and order.sp take their sources from the shared harness, which includes this file
+    # dc.sp takes its sources from the harness, and order.sp from its own copy of it, each of
+    # which includes this file
     assert ".include benches/dc_sources.inc" in (BENCHES / "mod_harness.inc").read_text()
-    for deck in ("dc.sp", "order.sp"):
-        assert ".include benches/mod_harness.inc" in (BENCHES / deck).read_text(), deck
+    assert ".include benches/mod_harness.inc" in (BENCHES / "dc.sp").read_text()
+    assert ".include benches/dc_sources.inc" in (BENCHES / "order.sp").read_text()
