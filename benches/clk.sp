@@ -2,10 +2,11 @@ Lovis clock generator with its comparator: phases, non-overlap, reset release an
 .param vdm=1m
 
 * SUPPLIES
-* VDDD ramps up in the first 50 ns, while PD holds the reset: no operating point through the latches
+* VDDD ramps up in the first 50 ns, while PD holds the reset: no operating point through the
+* latches; every other source rises with it, so the operating point is the all-zero state
 VDDD vddd 0 PWL(0 0 50n {vddd})
 * switch channel level
-VCM vcm 0 0.25
+VCM vcm 0 PWL(0 0 50n 0.25)
 
 * CLOCK, POWER-DOWN AND BIAS_OK
 * 2 MHz with 1 ns edges through 1 kOhm; PD rises with VDDD (the operating point is then the
@@ -21,8 +22,8 @@ RBOK boks bias_ok 1k
 * OTA2 STAND-IN
 * +-1 mV at 0.25 V common mode through 20 kOhm, sign changing in each P2 from the second
 * decision on, so every decision after the first flips D
-VINP srcp 0 PWL(0n {0.25+vdm/2} 1895n {0.25+vdm/2} 1905n {0.25-vdm/2} 2395n {0.25-vdm/2} 2405n {0.25+vdm/2} 2895n {0.25+vdm/2} 2905n {0.25-vdm/2} 3395n {0.25-vdm/2} 3405n {0.25+vdm/2})
-VINN srcn 0 PWL(0n {0.25-vdm/2} 1895n {0.25-vdm/2} 1905n {0.25+vdm/2} 2395n {0.25+vdm/2} 2405n {0.25-vdm/2} 2895n {0.25-vdm/2} 2905n {0.25+vdm/2} 3395n {0.25+vdm/2} 3405n {0.25-vdm/2})
+VINP srcp 0 PWL(0n 0 50n {0.25+vdm/2} 1895n {0.25+vdm/2} 1905n {0.25-vdm/2} 2395n {0.25-vdm/2} 2405n {0.25+vdm/2} 2895n {0.25+vdm/2} 2905n {0.25-vdm/2} 3395n {0.25-vdm/2} 3405n {0.25+vdm/2})
+VINN srcn 0 PWL(0n 0 50n {0.25-vdm/2} 1895n {0.25-vdm/2} 1905n {0.25+vdm/2} 2395n {0.25+vdm/2} 2405n {0.25-vdm/2} 2895n {0.25-vdm/2} 2905n {0.25+vdm/2} 3395n {0.25+vdm/2} 3405n {0.25-vdm/2})
 RINP srcp inp 20k
 RINN srcn inn 20k
 
