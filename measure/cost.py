@@ -40,7 +40,9 @@ def read_counts(path):
     missing = [name for name in COUNTS.values() if name not in counts]
     if missing:
         raise ValueError(f"{path}: no count of {', '.join(missing)}")
-    if counts["accepted"] + counts["rejected"] != counts["tries"]:
+    # ngspice counts one timepoint more than accepted and rejected together after an operating
+    # point found by its transient fallback, so the sum is checked to within one
+    if abs(counts["accepted"] + counts["rejected"] - counts["tries"]) > 1 or min(counts.values()) < 0:
         raise ValueError(f"{path}: accepted and rejected timepoints do not add up to those tried")
     return counts
 

@@ -93,6 +93,14 @@ def test_garbled_count_fails(tmp_path):
 def test_counts_that_do_not_add_up_fail(tmp_path):
     with pytest.raises(ValueError, match="add up"):
         cost.measure(*files(tmp_path, counts=COUNTS.replace("9000", "9500")), "top")
+    with pytest.raises(ValueError, match="add up"):
+        cost.measure(*files(tmp_path, counts=COUNTS.replace("9000", "8998")), "top")
+
+
+def test_one_extra_timepoint_after_the_transient_fallback_passes(tmp_path):
+    # as in a dc run at ss_cold: 153102 tried, 113472 accepted, 39631 rejected
+    result = cost.measure(*files(tmp_path, counts=COUNTS.replace("9000", "9001")), "top")
+    assert result["points_per_cycle"] == pytest.approx(7000 / result["cycles"], rel=1e-9)
 
 
 def test_missing_top_or_files_fail(tmp_path):

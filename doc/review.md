@@ -26,6 +26,21 @@ transfer figures are CI's own), the `otaon` figures from a `signoff sim` run of 
 and the dc and R6 runs from signoff's own dc decks run to the end outside CI (gear, reltol 1e-3,
 10 ns limit; 22 to 25 minutes each with up to eleven runs sharing 8 cores).
 
+## Review of the run cost (X1 to X6) and of the cost budget (C1 to C5)
+
+| finding | run that answers it | result |
+|---|---|---|
+| X1, C1 run cost | `dc` prints its counts a cycle over the whole run (`measure/cost.py`); 40-cycle profiles of the dc deck for each attempt (`doc/notes/mod-transient-run-time.md`) | not met: about 1,975 Newton iterations and 715,000 PSP evaluations a cycle for the 362 MOS at tt, against 420,000; a 30-MOS comparator, a 35-MOS bias block and a 131-MOS clock generator each cut the evaluations by 5 to 17% on 40 cycles, but stopped whole runs or missed settling at ff_hot, and none was adopted |
+| X2 bitstream rows in CI | `dc` at tt, ss_cold, ff_hot and three mismatch samples, `transfer` at three inputs, all run to the end in CI | see the README's Results; met in CI's run |
+| X3 start state | the first 300 ns of each bench at each corner | settle, pd, wake, order and clk now start from the all-zero state and converge at every corner; dc and transfer keep their start (the fallback at ss_cold), since with ramped sources a dc run stopped |
+| X4 main job | `make sim` | one `signoff sim` of dc at tt, about 20 minutes, prints the mean, the power and the counts |
+| X5 comparator loads | a 30-MOS comparator without loads, 40-cycle profiles and a whole dc run at tt | the whole run stopped at a decision, in a run that also carried other changes; the loads stay, open |
+| X6 a latch flipped by the solver | `tests/test_bitstream.py`; every dc and transfer run of CI | the measurement refuses RST rising again and DOUT changing outside its 50 ns window; storage that one bad step cannot overturn was tried in the reset latches and not adopted (two of nine whole runs stopped with it and the longer bottom-plate stage) |
+| C2 nine runs, not twelve | the lock's model_agreement reads dc.model_diff | copied; the row waits for the model |
+| C3 overload detector in the budget | none | the detector is not built |
+| C4 proof before CI | nine whole runs of each adopted circuit | each candidate was run as nine design runs or stopped first on 40-cycle profiles; only the landed cells held all nine, with the landed dc harness |
+| C5 bottom-plate delay | `clk` | 2.64/2.96/2.60 ns at tt/ss_cold/ff_hot, under the plan's 3 ns; a longer first stage gave 3.73/4.11/3.73 ns and was not adopted |
+
 ## Not yet run
 
 - R5 (overload) needs the overload detector, which is not built. Its run (1.2 FS until the
