@@ -40,15 +40,15 @@ built. Each figure names the bench of `signoff/lovis.toml` and the corner that m
 | bias start-up after a 100 us ramp (<= 10 us) | startup.t_start_us | 0 | 0 | 0 | startup |
 | power-down current, VDDA (<= 2 uA) | pd.ipd_ua | 0.0034 | 0.0003 | 0.140 | pd |
 | wake-up from PD's fall, slower of two (<= 10 us) | wake.t_wake_us | 2.65 | 2.65 | **11.9** (both) | wake |
-| first-integrator settling at 220 ns (<= 0.5%) | settle.err_pct | 0.235 | 0.329 | 0.444 | settle |
+| first-integrator settling at 220 ns (<= 0.5%) | settle.err_pct | 0.233 | 0.337 | 0.441 | settle |
 | OTA PSRR at 10 kHz, nominal (>= 50 dB) | psrr.psrr_db | 98.3 | 79.9 | 116.7 | psrr |
 | OTA PSRR, worst of 10 mismatch samples (>= 50 dB) | psrr.psrr_db | 30 samples over the three corners: 56.6 at the worst (ss_cold) | | | psrr |
-| bitstream mean error at 0.25 FS (+-0.02) | dc.mean_err | **stopped in CI**; -0.0033 in a design run | **stopped in CI**; -0.0033 | **stopped in CI**; -0.01 | dc |
-| the same, 3 mismatch samples at tt | dc.mean_err | **stopped in CI**; -0.0033, -0.0033, -0.01 in design runs | | | dc |
+| bitstream mean error at 0.25 FS (+-0.02) | dc.mean_err | -0.0033 | -0.0033 | -0.01 | dc |
+| the same, 3 mismatch samples at tt | dc.mean_err | -0.0033, -0.0033, -0.01 | | | dc |
 | transfer at -0.5, 0, +0.5 FS (+-0.02) | transfer.mean_err | -0.0067, 0, 0 | | | transfer |
-| supply power (<= 130 uW) | dc.power_uw | **stopped in CI**; 48.5 in a design run (transfer.power_uw 48.5 in CI) | (34.2) | (68.1) | dc |
+| supply power (<= 130 uW, at tt) | dc.power_uw | 48.5 | (34.2) | (68.1) | dc |
 | peak SNDR, model (>= 68 dB) | model.peak_sndr_db | model not built | | | |
-| model against transistors (+-0.015) | agree.mean_diff | model not built | | | |
+| model against transistors (+-0.015) | dc.model_diff | model not built | | | |
 | decimator rows | dec_tb, dec_flow | decimator not built | | | |
 
 The project's own rows, from the design review:
@@ -66,27 +66,43 @@ The project's own rows, from the design review:
 | whole modulator: D's change after P2's fall (>= 0 ns) | order.d_after_p2_ns | 2.81 | 4.27 | 2.15 | order |
 | whole modulator: P1D after D valid (>= 0 ns) | order.p1d_after_d_ns | 16.8 | 15.5 | 18.6 | order |
 
-Figures in bold miss their limit or were not measured. The whole-modulator transient (320
-cycles, 172 us) now holds at gear, reltol 1e-3 and a 10 ns step limit at every corner, in the
-mismatch samples and at every transfer input: every edge in the clock generator and the
-comparator is kept within about three times the edge that drives it, so ngspice's step
-resolves it and its Newton steps no longer diverge into a NaN inside the PSP model
-(`doc/notes/clk-soft-edges.md`, `doc/notes/mod-newton-divergence.md`). A run still takes about
-20 minutes, over the 10 minutes aimed at (`doc/notes/mod-transient-run-time.md`), so CI runs the
-three transfer points to the end and stops the six dc runs (three corners, three mismatch
-samples) after a minute; their rows stand in `signoff/pending`. signoff's own dc decks, run to
-the end outside CI (design runs, schematic, nine runs sharing 8 cores, 24 to 25 minutes each),
-gave a mean error of -0.0033, -0.0033 and -0.01 at tt, ss_cold and ff_hot, -0.0033, -0.0033 and
--0.01 for the three mismatch samples at tt, and 48.5, 34.2 and 68.1 uW from both supplies. The
-settle bench limits its step to 0.5 ns in the fast-clock run: with 1 ns it stopped at ss_cold
-at a clock edge in the same way.
+Figures in bold miss their limit. The whole-modulator transient (320 cycles, 172 us) runs to
+the end in CI at every corner, in the three mismatch samples and at the three transfer inputs,
+at gear, reltol 1e-3 and a 10 ns step limit, so every bitstream row is judged there. Each run's
+record is refused if RST rises again after its release or DOUT changes later than 50 ns after a
+CLK rise (review finding X6); none was.
+
+### Simulation cost
+
+A run costs what ngspice's PSP evaluations cost: the MOS count times the Newton iterations. The
+dc bench prints its counts a clock cycle, over the whole 172 us:
+
+| figure (plan's budget) | tt | ss_cold | ff_hot | tt, three mismatch samples |
+|---|---|---|---|---|
+| Newton iterations a cycle | 1,977 | 1,864 | 1,946 | 1,983, 1,997, 1,970 |
+| accepted / rejected timepoints a cycle | 338 / 127 | 330 / 115 | 339 / 124 | about 337 / 127 |
+| PSP evaluations a cycle (about 420,000) | **715,800** | **674,700** | **704,500** | **713,300 to 722,800** |
+
+The modulator has 362 MOS (`make count`): clock generator 178, bias 53, comparator 41, each
+integrator 43 (OTA 15 and DAC 16 of them), output buffer 4. A run takes about 20 core-minutes,
+against the plan's 12, and stays open in `signoff/pending` (mod_run_time). Three attempts, a
+30-MOS comparator without its simulator loads, a 35-MOS bias block and a 131-MOS clock
+generator with shared delays, cut the evaluations by 5 to 17% on 40-cycle runs, but each
+stopped whole runs or missed settling at ff_hot, and none is in the cells
+(`doc/notes/mod-transient-run-time.md`). Most iterations fall in the 35 ns after each clock
+edge, where the clock edge, the phase drivers, the comparator and the OTA turn-ons move at once.
 
 Every figure in the tables without another note is from the schematic, in the CI run of
-2026-12-23 (`.ci/run` on a clean clone with an empty HOME, 22.5 minutes on 8 cores, ending
-SIGNOFF OPEN with 20 of 31 rows passed). Its runs' durations add up to about 102 core-minutes
-(the three transfer runs 57 of them, 18.9 to 19.3 minutes each), plus the six dc runs that its
-budget stops after a minute or so each; on 2 cores that is about an hour, within CI's 120
-minutes.
+2026-12-23 (`.ci/run` on a clean clone with an empty HOME, 48.9 minutes on 8 cores, 242
+core-minutes of CPU time). That run ended SIGNOFF FAIL on one item: the cost measurement refused
+the dc run at ss_cold because ngspice counted one timepoint more than accepted and rejected
+together, after the transient fallback of that run's operating point. measure/cost.py now
+allows that one timepoint (with a test); its figures above come from rerunning it on that run's
+records, and CI was not run again whole after that change. Every other item was met or stands
+in `signoff/pending`. In that run the nine whole-modulator runs took 22.7 to 26.6 minutes each
+(about 224 core-minutes, with more runs than cores and another load on the machine; 20.2
+minutes for one run alone), and the other benches about 65. On a 2-core machine that is about
+two hours, at CI's 120-minute limit, which is why the run cost stays open.
 
 Rows not met, and every part of the specification not built yet, are listed with their reasons
 in `signoff/pending`, which CI prints.
@@ -153,20 +169,20 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Benches
 
-| bench | what it runs | figures | wall time at tt in the CI run above (up to eight runs at once on 8 cores) |
+| bench | what it runs | figures | wall time of a run in the CI run above (more runs than cores) |
 |---|---|---|---|
-| dc | whole modulator, DC input at 0.25 FS, 320 cycles after RST's release, start-up step hold and supply ramp from `benches/dc_sources.py`; gear, reltol 1e-3, 10 ns step limit; `measure/cost.py` reads ngspice's counts | dc.mean_err, dc.power_uw, iterations_per_cycle, points_per_cycle, rejected_per_cycle, mos, psp_evals_per_cycle | stopped by CI after a minute; 24 to 25 min in design runs, nine sharing 8 cores |
-| transfer | the dc deck at -0.5, 0 and +0.5 FS | transfer.mean_err | 19.3 min (337 accepted timepoints a cycle) |
-| order | whole modulator, the dc deck's sources and settings for 14 us (about ten cycles after RST's release); `measure/order.py` times P2, CKC, D and P1D in each cycle (design review R3) | order.ckc_after_p2_ns, d_after_p2_ns, p1d_after_d_ns | 83 s |
-| settle | whole modulator, first P1 after reset, largest DAC step (0.5 ns step limit), then the same with a 10 times slower clock for the final value | settle.err_pct | 3.4 min |
-| wake | whole modulator, PD released twice with the clock running | wake.t_wake_us (the slower wake-up), both wake-up times, BIAS_OK and RST times, CM errors, repeat_diff_bits | 7.3 min |
-| pd | whole modulator held in power-down, clock running | pd.ipd_ua | 40 s |
+| dc | whole modulator, DC input at 0.25 FS, 320 cycles after RST's release, start-up step hold and supply ramp from `benches/dc_sources.py`; gear, reltol 1e-3, 10 ns step limit; `measure/cost.py` reads ngspice's counts | dc.mean_err, dc.power_uw, iterations_per_cycle, points_per_cycle, rejected_per_cycle, mos, psp_evals_per_cycle | 24.9 to 26.6 min (20.2 min alone) |
+| transfer | the dc deck at -0.5, 0 and +0.5 FS | transfer.mean_err | 22.7 to 24.3 min |
+| order | whole modulator, the dc deck's settings and a copy of its harness with the sources ramped from 0 V, for 14 us (about ten cycles after RST's release); `measure/order.py` times P2, CKC, D and P1D in each cycle (design review R3) | order.ckc_after_p2_ns, d_after_p2_ns, p1d_after_d_ns | 1.7 to 2.4 min |
+| settle | whole modulator, first P1 after reset, largest DAC step (0.5 ns step limit), then the same with a 10 times slower clock for the final value | settle.err_pct | 4.3 to 4.8 min |
+| wake | whole modulator, PD released twice with the clock running | wake.t_wake_us (the slower wake-up), both wake-up times, BIAS_OK and RST times, CM errors, repeat_diff_bits | 10.6 to 11.2 min |
+| pd | whole modulator held in power-down, clock running | pd.ipd_ua | about 1 min |
 | stab | each OTA in its integrating phase, Tian-style loop breaking | stab.pm_*, GBW, DC gain | 5 s |
 | psrr | both OTAs in their integrating configuration, CMFB reset as its switched-capacitor resistor | psrr.psrr_db | 1 s a run |
 | startup | bias block, 100 us supply ramp | startup.t_start_us, BIAS_OK level and current | 8 s |
 | bias | bias block, PD release and kicks | bias.t_wake_us, bias.ipd_ua, levels | 6 s |
 | otaon | OTA1 in int1's configuration, turn-on from the cut state (a design aid: no row reads it, so `signoff run` skips it) | otaon.t_on_ns, recovery times, CM error | 8 s |
-| clk | clock generator with comparator, 4.1 us with the reset released at about 1 us; edges timed by `measure/edges.py` | clk.nonoverlap_ns, shunt hold, bottom-plate delay, P1D timing, decision time, power | 66 s |
+| clk | clock generator with comparator, 4.1 us with the reset released at about 1 us; edges timed by `measure/edges.py` | clk.nonoverlap_ns, shunt hold, bottom-plate delay, P1D timing, decision time, power | 1.8 to 1.9 min |
 | comp | comparator alone (not in CI: its deck uses only VDDD, so `signoff` refuses it across corners) | comp.t_dec_ns, kickback, offset | about 1 min |
 
 Each whole-modulator bench ramps both supplies, the inputs, the references and PD together in

@@ -30,8 +30,8 @@ and the dc and R6 runs from signoff's own dc decks run to the end outside CI (ge
 
 | finding | run that answers it | result |
 |---|---|---|
-| X1, C1 run cost | `dc` prints its counts a cycle over the whole run (`measure/cost.py`); 40-cycle profiles of the dc deck for each attempt (`doc/notes/mod-transient-run-time.md`) | not met: about 1,975 Newton iterations and 715,000 PSP evaluations a cycle for the 362 MOS at tt, against 420,000; a 30-MOS comparator, a 35-MOS bias block and a 131-MOS clock generator each cut the evaluations by 5 to 17% on 40 cycles, but stopped whole runs or missed settling at ff_hot, and none was adopted |
-| X2 bitstream rows in CI | `dc` at tt, ss_cold, ff_hot and three mismatch samples, `transfer` at three inputs, all run to the end in CI | see the README's Results; met in CI's run |
+| X1, C1 run cost | `dc` prints its counts a cycle over the whole run (`measure/cost.py`); 40-cycle profiles of the dc deck for each attempt (`doc/notes/mod-transient-run-time.md`) | not met: 1,864 to 1,997 Newton iterations and 674,700 to 722,800 PSP evaluations a cycle over the nine CI runs (715,800 at tt), against 420,000; a 30-MOS comparator, a 35-MOS bias block and a 131-MOS clock generator each cut the evaluations by 5 to 17% on 40 cycles, but stopped whole runs or missed settling at ff_hot, and none was adopted |
+| X2 bitstream rows in CI | `dc` at tt, ss_cold, ff_hot and three mismatch samples, `transfer` at three inputs, all run to the end in CI | met: mean error -0.0033/-0.0033/-0.01 at tt/ss_cold/ff_hot, -0.0033/-0.0033/-0.01 in the samples, -0.0067/0/0 at the transfer points, 48.5 uW; CI's run refused the ss_cold record on a cost count off by one, mended in measure/cost.py and checked by rerunning it on that record |
 | X3 start state | the first 300 ns of each bench at each corner | settle, pd, wake, order and clk now start from the all-zero state and converge at every corner; dc and transfer keep their start (the fallback at ss_cold), since with ramped sources a dc run stopped |
 | X4 main job | `make sim` | one `signoff sim` of dc at tt, about 20 minutes, prints the mean, the power and the counts |
 | X5 comparator loads | a 30-MOS comparator without loads, 40-cycle profiles and a whole dc run at tt | the whole run stopped at a decision, in a run that also carried other changes; the loads stay, open |
