@@ -18,3 +18,14 @@ moves OTA1's operating point in the first phases. The cost saved was small: 18 o
 5% of the PSP evaluations a cycle.
 
 Fix: none adopted. The landed bias block stays; its 53 MOS are counted in the run's cost.
+
+A later cut of 37 MOS added a two-device boost on VBP only, gated by the current detector with
+its own footer, and doubled the detector's area for its trip point under mismatch. In design
+runs (schematic, 40-cycle profiles and signoff sim of the block benches) its PSP evaluations a
+cycle were 3.9 to 4.8% below the landed cells at the three corners. The startup, bias, pd, psrr
+and stab rows held, with the worst PSRR mismatch sample at 51.8 dB (ss_cold), the bias current
+28.9 uA at tt and its power-down leakage 0.184 uA at ff_hot. wake.t_wake_us came out at
+3.15/3.40/2.65 us at tt/ss_cold/ff_hot. The ff_hot figure is not a repair of OTA2's common-mode
+drift: that drift moves by about 6 mV from cycle to cycle, so which phases measure/wake.py
+counts as settled shifts with small changes anywhere in the modulator. The settle bench and the
+nine whole-modulator runs were not made with this cut, so it is not adopted either.
