@@ -47,9 +47,12 @@ XP2NA P2N CBS P2Y VSSD sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XP2NB P2Y S2D VSSD VSSD sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XP2NC P2N RST VSSD VSSD sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XP2D VDDD VSSD P2N P2 lovis_inv4
-* P2D falls two delay stages after P2
+* P2D falls two full delay stages after P2: 3 to 5 ns of bottom-plate delay at every corner
+* (3.6 to 4.8 ns over both chains, clk bench). Edges of 2.8, 1.7, 0.7 and 0.3 ns in turn at
+* tt, so none is over about three times faster than the one that drives it
+* (doc/notes/clk-bottom-plate-delay.md)
 XB21 VDDD VSSD P2 B2_1 lovis_dly
-XB22 VDDD VSSD B2_1 P2L lovis_dlym
+XB22 VDDD VSSD B2_1 P2L lovis_dly
 XP2F VDDD VSSD P2 P2L P2DN lovis_nor2
 XP2G VDDD VSSD P2DN P2D lovis_inv4
 
@@ -67,9 +70,9 @@ XD14 VDDD VSSD D1_3 D1_4 lovis_dly
 XD15 VDDD VSSD D1_4 S1D lovis_dlym
 XP1A VDDD VSSD CS S1D RSTN P1N lovis_nand3
 XP1B VDDD VSSD P1N P1 lovis_inv4
-* P1S is P1 stretched by two delay stages at its fall: P1D falls on it
+* P1S is P1 stretched by two full delay stages at its fall, as in P2D's chain: P1D falls on it
 XB11 VDDD VSSD P1 B1_1 lovis_dly
-XB12 VDDD VSSD B1_1 P1L lovis_dlym
+XB12 VDDD VSSD B1_1 P1L lovis_dly
 XP1C VDDD VSSD P1 P1L P1SN lovis_nor2
 XP1E VDDD VSSD P1SN P1S lovis_inv
 * time-out: TO is SH1 three delay stages later (E1D's polarity), so P1D comes about 5 ns

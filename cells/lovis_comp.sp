@@ -6,10 +6,10 @@
 XMRBP RSTB RST VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMRBN RSTB RST VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * nand with equal edges, L 0.5 um like the clock generator's gates (about 0.4 ns); the two
-* inverters behind it at 0.3 um (about 0.15 ns), and O1, O2, Q and QB loaded, so that no edge
-* here is over about three times faster than the one that drives it: ngspice's Newton steps
-* then hold at reltol 1e-3 (doc/notes/clk-soft-edges.md). The kickback of the clock edges lands
-* on OTA2's output while OTA2 drives it (decision) or while its shunt holds it at VCM (reset)
+* inverters behind it at 0.3 um (about 0.15 ns), and O1 and O2 loaded, so that no edge here is
+* over about three times faster than the one that drives it: ngspice's Newton steps then hold at
+* reltol 1e-3 (doc/notes/clk-soft-edges.md). The kickback of the clock edges lands on OTA2's
+* output while OTA2 drives it (decision) or while its shunt holds it at VCM (reset)
 XMCPA CKB CKC VDDD VDDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCPB CKB RSTB VDDD VDDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCNA CKB CKC NCK VSSD sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -40,7 +40,9 @@ XMR3 X1 CKB VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u 
 XMR4 X2 CKB VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * regeneration load, about 100 fF a side: the regeneration time constant near 0.2 ns, longer than
-* ngspice's step there; decisions take 3.7 to 6.7 ns (clk bench), well inside the 15 ns budget
+* ngspice's step there; decisions take 3.6 to 6.7 ns (clk bench), well inside the 15 ns budget.
+* For the simulator only, and kept: without it a whole run stopped in one cut, and in another the
+* nine runs held but two wake-ups at ff_hot gave different bits (doc/notes/comp-output-loads.md)
 XCO1 O1 VSSD cap_cmim w=8u l=8u
 XCO2 O2 VSSD cap_cmim w=8u l=8u
 
@@ -59,9 +61,12 @@ XMBP2 QB Q BP1 VDDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u 
 XMBN1 QB O2 VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMBN2 QB Q VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* about 25 fF a side: the latch flips in about 0.2 ns
-XCQ Q VSSD cap_cmim w=4u l=4u
-XCQB QB VSSD cap_cmim w=4u l=4u
+* storage, about 100 fF a side: 420 uS at a 0.24 ns step of ngspice's, more than the 0.5 um
+* nmos of the cross-coupling at any gate level (90 uS at mid-rail, 370 uS at VDDD, tt), so
+* over steps up to about 0.25 ns the latch's equations have one solution, near the stored
+* state, and a retried Newton step cannot flip it (doc/notes/clk-latch-flip.md)
+XCQ Q VSSD cap_cmim w=8u l=8u
+XCQB QB VSSD cap_cmim w=8u l=8u
 
 * OUTPUT BUFFERS
 * 2x inverters for about 50 fF of dac switch gates

@@ -107,7 +107,8 @@ Results of those runs are in ``doc/review.md``.
        nodes undefined at the start of a bench.
      - medium
      - Every source of the settle, pd, wake, order and clk benches starts at 0 V with the
-       supplies. The dc and transfer benches keep their start: ramped, a dc run stopped.
+       supplies. The dc and transfer benches keep their start: three other starts stopped a
+       whole run or missed a row (``doc/notes/bench-start-state.md``).
      - A 300 ns start of each bench at each corner; CI's notes. The dc start stays open in
        ``signoff/pending``.
    * - X4
@@ -118,18 +119,21 @@ Results of those runs are in ``doc/review.md``.
    * - X5
      - About 100 fF on the comparator's O1 and O2 and 25 fF on Q and QB only for the simulator.
      - low
-     - Kept for now: a 30-MOS comparator without them stopped the whole-modulator dc run at tt
-       at a decision, in a run that also carried other changes (``doc/notes/comp-lean-stops.md``).
-     - ``dc`` at tt with that comparator (design run); open in ``signoff/pending``.
+     - Kept on O1 and O2, said in the cell: without them a whole run stopped in one cut, and in
+       another two wake-ups at ff_hot gave different bits. Q and QB keep a capacitor as the
+       latch's storage of X6 (``doc/notes/comp-output-loads.md``).
+     - The nine whole-modulator design runs with and without the loads, then ``wake``; open in
+       ``signoff/pending`` until W4 is repaired.
    * - X6
      - A latch holding state across a clock edge flipped inside one diverged solver step, and RST
        rose again.
      - high
      - The bitstream measurement refuses a record with RST rising again or DOUT changing outside
-       its decision window. Storage that one bad step cannot overturn, in the reset latches and the
-       comparator's set-reset latch, is not adopted yet (``doc/notes/clk-latch-flip.md``,
-       ``signoff/pending``).
-     - ``dc`` and ``transfer`` at every corner and sample; ``tests/test_bitstream.py``.
+       its decision window. The reset latches store on 25 fF behind a weak feedback switch, and
+       the comparator's set-reset latch on 100 fF a side, so that over the short steps at the
+       clock edges a step's equations have one solution (``doc/notes/clk-latch-flip.md``).
+     - The nine whole-modulator design runs, then ``dc`` and ``transfer`` at every corner and
+       sample in CI; ``tests/test_bitstream.py``.
    * - C1
      - The named levers could not reach 10 core-minutes a run.
      - high
@@ -154,7 +158,7 @@ Results of those runs are in ``doc/review.md``.
    * - C5
      - Nothing held the bottom-plate delay (2.6 to 3.0 ns against the plan's 3 to 5 ns).
      - low
-     - A longer first stage in each bottom-plate chain (3.7 to 4.1 ns in the ``clk`` bench), not
-       adopted yet: whole runs stopped with it (``doc/notes/clk-shared-delays.md``).
-     - A row of the project's own on ``clk.bottom_plate_ns`` comes with the change; until then
-       ``signoff/pending``.
+     - Two full delay stages in each bottom-plate chain (3.6 to 4.8 ns in the ``clk`` bench); a
+       longer first stage stopped whole runs (``doc/notes/clk-bottom-plate-delay.md``).
+     - ``clk``: rows ``bottom_plate`` (at least 3 ns) and ``bottom_plate_max`` (at most 5 ns),
+       after the nine whole-modulator design runs.

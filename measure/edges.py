@@ -27,7 +27,8 @@ NONOVERLAP_LEVEL = 0.1
 EDGE_LEVEL = 0.5
 RESET_LEVEL = 0.1
 FIGURES = (
-    "nonoverlap_ns", "shunt_hold_ns", "bottom_plate_ns", "p1d_after_d_ns", "p1d_delay_ns",
+    "nonoverlap_ns", "shunt_hold_ns", "bottom_plate_ns", "bottom_plate_max_ns", "p1d_after_d_ns",
+    "p1d_delay_ns",
     "decision_ns", "rst_release_ns", "power_uw",
 )
 
@@ -138,7 +139,7 @@ def measure(path):
 
     holds = [np.min(intervals(data, vddd, cycles, (enable, "rise"), (shunt, "fall")))
              for enable, shunt in HOLDS]
-    plates = [np.min(intervals(data, vddd, cycles, (top, "fall"), (bottom, "fall")))
+    plates = [intervals(data, vddd, cycles, (top, "fall"), (bottom, "fall"))
               for top, bottom in BOTTOM_PLATES]
     after_d, p1d_delay, decision = decision_timing(data, vddd, cycles)
 
@@ -149,7 +150,8 @@ def measure(path):
     return {
         "nonoverlap_ns": min(pairs.values()),
         "shunt_hold_ns": float(min(holds)) * 1e9,
-        "bottom_plate_ns": float(min(plates)) * 1e9,
+        "bottom_plate_ns": float(min(np.min(side) for side in plates)) * 1e9,
+        "bottom_plate_max_ns": float(max(np.max(side) for side in plates)) * 1e9,
         "p1d_after_d_ns": float(after_d) * 1e9,
         "p1d_delay_ns": float(p1d_delay) * 1e9,
         "decision_ns": float(decision) * 1e9,

@@ -45,6 +45,7 @@ FIGURES = {
     "nonoverlap_ns": 7.2,
     "shunt_hold_ns": 12.0,
     "bottom_plate_ns": 3.5,
+    "bottom_plate_max_ns": 4.0,
     "p1d_after_d_ns": 17.5,
     "p1d_delay_ns": 22.0,
     "decision_ns": 3.0,
@@ -207,6 +208,16 @@ def test_bottom_plate_least(tmp_path, cycle, edge):
     # the P1 side is 4.0 ns elsewhere, the P2 side 3.5
     result = measured(tmp_path, cycles={cycle: {(signal, "fall"): when}})
     assert result["bottom_plate_ns"] == pytest.approx(2.5, abs=0.05)
+
+
+@pytest.mark.parametrize("cycle", [FIRST, LAST])
+@pytest.mark.parametrize("edge", [("p2d", 1.0 + 5.5), ("p1d", 251.0 + 5.5)])
+def test_bottom_plate_largest(tmp_path, cycle, edge):
+    signal, when = edge
+    # the P1 side is 4.0 ns elsewhere, the P2 side 3.5: the largest of either side, in any cycle
+    result = measured(tmp_path, cycles={cycle: {(signal, "fall"): when}})
+    assert result["bottom_plate_max_ns"] == pytest.approx(5.5, abs=0.05)
+    assert result["bottom_plate_ns"] == pytest.approx(3.5, abs=0.05)
 
 
 @pytest.mark.parametrize("cycle", [FIRST, LAST])

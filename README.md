@@ -126,7 +126,7 @@ with it one for one.
 ## Timing
 
 One 500 ns cycle starts at a CLK rise. P2 falls, P2D two delay stages later (bottom-plate
-sampling, 2.6 to 3.0 ns), and CKC rises as soon as P2 is low: the comparator decides on OTA2's
+sampling, 3.6 to 4.8 ns over both chains and the three corners), and CKC rises as soon as P2 is low: the comparator decides on OTA2's
 output, which P2 has frozen, within 4 to 7 ns. P1 and EN1 rise a non-overlap (five delay stages) after P2D has
 fallen. P1D (DAC1 onto Cs1's left plates) rises once two things have happened: the comparator
 has decided (its DONE output, a nor of the StrongARM's two outputs) and OTA1's shunt SH1 has
@@ -185,9 +185,12 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 | clk | clock generator with comparator, 4.1 us with the reset released at about 1 us; edges timed by `measure/edges.py` | clk.nonoverlap_ns, shunt hold, bottom-plate delay, P1D timing, decision time, power | 1.8 to 1.9 min |
 | comp | comparator alone (not in CI: its deck uses only VDDD, so `signoff` refuses it across corners) | comp.t_dec_ns, kickback, offset | about 1 min |
 
-Each whole-modulator bench ramps both supplies, the inputs, the references and PD together in
-200 ns from 0 V, so that the operating point at the start is the all-zero state at every corner
-(`doc/notes/bench-start-state.md`), feeds the inputs through 1 kOhm and the references through
+The settle, wake, pd and order benches ramp both supplies, the inputs, the references and PD
+together in 200 ns from 0 V, so that the operating point at the start is the all-zero state at
+every corner. The dc and transfer benches ramp the supplies in the same way, but their inputs
+and references hold their levels from time zero, and their operating point at ss_cold comes
+only by ngspice's transient fallback (open: `doc/notes/bench-start-state.md`). Each
+whole-modulator bench feeds the inputs through 1 kOhm and the references through
 100 Ohm with 1 nF at each pin, and clocks through 50 Ohm with 1 ns edges. The dc and transfer
 records are refused when RST rises again after its release or DOUT changes later than 50 ns
 after a CLK rise.

@@ -32,14 +32,14 @@ and the dc and R6 runs from signoff's own dc decks run to the end outside CI (ge
 |---|---|---|
 | X1, C1 run cost | `dc` prints its counts a cycle over the whole run (`measure/cost.py`); 40-cycle profiles of the dc deck for each attempt (`doc/notes/mod-transient-run-time.md`) | not met: 1,864 to 1,997 Newton iterations and 674,700 to 722,800 PSP evaluations a cycle over the nine CI runs (715,800 at tt), against 420,000; a 30-MOS comparator, a 35-MOS bias block and a 131-MOS clock generator each cut the evaluations by 5 to 17% on 40 cycles, but stopped whole runs or missed settling at ff_hot, and none was adopted |
 | X2 bitstream rows in CI | `dc` at tt, ss_cold, ff_hot and three mismatch samples, `transfer` at three inputs, all run to the end in CI | met: mean error -0.0033/-0.0033/-0.01 at tt/ss_cold/ff_hot, -0.0033/-0.0033/-0.01 in the samples, -0.0067/0/0 at the transfer points, 48.5 uW; CI's run refused the ss_cold record on a cost count off by one, mended in measure/cost.py and checked by rerunning it on that record |
-| X3 start state | the first 300 ns of each bench at each corner | settle, pd, wake, order and clk now start from the all-zero state and converge at every corner; dc and transfer keep their start (the fallback at ss_cold), since with ramped sources a dc run stopped |
+| X3 start state | the first 300 ns of each bench at each corner; whole dc and transfer design runs of three other starts (`doc/notes/bench-start-state.md`) | settle, pd, wake, order and clk start from the all-zero state and converge at every corner; dc and transfer keep their start (the fallback at ss_cold, open): ramped sources stopped dc at ss_cold twice, a start without an operating point stopped transfer at -0.5 FS, and held only with an unloaded comparator that missed wake_repeat |
 | X4 main job | `make sim` | one `signoff sim` of dc at tt, about 20 minutes, prints the mean, the power and the counts |
-| X5 comparator loads | a 30-MOS comparator without loads, 40-cycle profiles and a whole dc run at tt | the whole run stopped at a decision, in a run that also carried other changes; the loads stay, open |
-| X6 a latch flipped by the solver | `tests/test_bitstream.py`; every dc and transfer run of CI | the measurement refuses RST rising again and DOUT changing outside its 50 ns window; storage that one bad step cannot overturn was tried in the reset latches and not adopted (two of nine whole runs stopped with it and the longer bottom-plate stage) |
+| X5 comparator loads | the nine whole-modulator design runs with and without the loads on O1 and O2, then the other benches (`doc/notes/comp-output-loads.md`) | kept, said in the cell: unloaded, one cut stopped a run, and another held the nine but two wake-ups at ff_hot gave different bits (wake_repeat 1); Q and QB keep 100 fF as the latch storage of X6; open |
+| X6 a latch flipped by the solver | `tests/test_bitstream.py`; the nine whole-modulator design runs of the adopted cells; every dc and transfer run of CI | the reset latches store on 25 fF behind a 0.15/4 um feedback switch and the set-reset latch on 100 fF a side; the nine design runs held with no RST rising again and no late DOUT change, which the measurement refuses |
 | C2 nine runs, not twelve | the lock's model_agreement reads dc.model_diff | copied; the row waits for the model |
 | C3 overload detector in the budget | none | the detector is not built |
 | C4 proof before CI | nine whole runs of each adopted circuit | each candidate was run as nine design runs or stopped first on 40-cycle profiles; only the landed cells held all nine, with the landed dc harness |
-| C5 bottom-plate delay | `clk` | 2.64/2.96/2.60 ns at tt/ss_cold/ff_hot, under the plan's 3 ns; a longer first stage gave 3.73/4.11/3.73 ns and was not adopted |
+| C5 bottom-plate delay | `clk`, rows bottom_plate and bottom_plate_max; the nine whole-modulator design runs | two full delay stages in each chain: least 3.64/3.94/3.69 ns and largest 4.39/4.79/4.39 ns at tt/ss_cold/ff_hot (signoff sim, schematic); a longer first stage stopped whole runs in four cuts and was not adopted (`doc/notes/clk-bottom-plate-delay.md`) |
 
 ## Not yet run
 

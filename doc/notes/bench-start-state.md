@@ -1,4 +1,4 @@
-# Whole-modulator benches: operating point only by the transient fallback at ss_cold (fixed)
+# Whole-modulator benches: operating point only by the transient fallback at ss_cold (fixed in five benches, open in dc)
 
 What failed: signoff noted for settle, pd, wake, clk and order that the operating point
 converged only by ngspice's transient fallback, so a node may float or be unsettled and a latch
@@ -18,9 +18,22 @@ The order bench carries its own copy of the dc deck's harness for this, with the
 sources. measure/bitstream.py reads the ideal input over the counted bits, so it serves either
 start.
 
-Not fixed: the dc and transfer benches, whose harness has the same start and the same fallback
-at ss_cold. With the ramped sources in that harness too, the dc run at ss_cold stopped at
-56.75 us ("timestep too small", on a CLK rise; design run of signoff's deck), while the landed
-start has run the nine whole-modulator cases to the end (`mod-newton-divergence.md`, third
-part). The whole runs hold or stop on small numerical differences, so the dc deck keeps the
-start that has held, and the fallback stays noted there.
+Then the dc and transfer benches, whose harness had the same start and the same fallback at
+ss_cold (dc at ss_cold alone of the nine whole-modulator cases). Each start below was run as
+design runs of signoff's dc and transfer decks (schematic):
+
+| start | cells | result |
+|---|---|---|
+| every source of the harness ramped from 0 V in 200 ns | landed | the operating point converges; dc at ss_cold stopped at 56.75 us ("timestep too small", on a CLK rise) |
+| the same | latch storage (`clk-latch-flip.md`), two-stage bottom-plate chains (`clk-bottom-plate-delay.md`) | the operating point converges; dc at ss_cold stopped at 18.26 us, 12.8 ns after a CLK rise (the other runs were ended there) |
+| no operating point: ngspice's uic, every node from 0 V as the supplies ramp | the same | transfer at -0.5 FS stopped at 15.25 us, 3.8 ns after a CLK rise (the other runs were ended there) |
+| more gmin and source steps and iterations for the operating point (gminsteps, srcsteps 100, itl1 300 to 500), first 20 ns at ss_cold | the same | gmin and source stepping still fail; ngspice falls back to the transient operating point, or fails at once |
+| uic, as above | the same, with the comparator's O1 and O2 unloaded (`comp-output-loads.md`) | all nine cases ran the whole 172 us, with no operating point in any (dc mean error -0.0033, -0.0033 and +0.0033 at tt, ss_cold and ff_hot); but with that comparator the wake bench's two wake-ups at ff_hot gave different bits (wake_repeat 1), so it was not adopted |
+
+Not fixed: the dc deck keeps the start whose nine runs have held with the adopted cells, and
+signoff's note on the fallback stays for dc at ss_cold (review finding X3, open in
+`signoff/pending`). The whole runs hold or stop on small numerical differences
+(`mod-newton-divergence.md`), and each start changes every run's trajectory. Next to try: a
+start that the operating point reaches at once without moving the sources (the supplies up and
+PD high at time zero, the conversion starting at PD's fall, as in the wake bench), with its nine
+whole runs.

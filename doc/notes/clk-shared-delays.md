@@ -27,7 +27,6 @@ iterations a timepoint rose from 4.4 to 5.2, which ate what the fewer devices sa
 stages in series did not lower the iterations: most of them belong to the clock edges and the
 OTA turn-ons, not to the delay chains.
 
-Fix: none adopted; the landed clock generator stays. Its bottom-plate delay (2.6 to 3.0 ns
-against the plan's 3 to 5 ns) stays open: a longer first stage in each bottom-plate chain gave
-3.73/4.11/3.73 ns at tt/ss_cold/ff_hot (clk bench, schematic), but with it and the latch change
-of `clk-latch-flip.md` two of the nine whole-modulator runs stopped.
+Fix: none adopted; the landed clock generator stays. Its bottom-plate delay, then 2.6 to 3.0 ns
+against the plan's 3 to 5 ns, was mended afterwards with two full delay stages in each
+bottom-plate chain (`clk-bottom-plate-delay.md`).

@@ -25,3 +25,8 @@ were not saved.
 
 Fix: none adopted. The landed comparator stays, with its loads on O1, O2, Q and QB; whether the
 simulator still needs them (review finding X5) is not settled by this run.
+
+Later: with the latch storage and bottom-plate chains adopted since, a comparator without the
+loads on O1 and O2 (the other 41 MOS kept) held the nine whole-modulator runs with a dc start
+without an operating point, but two wake-ups at ff_hot then gave different bits, and the loads
+stay (`comp-output-loads.md`).

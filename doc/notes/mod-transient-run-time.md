@@ -81,3 +81,10 @@ fall, where the clock edge, the phase drivers, the comparator and the OTA turn-o
 and only about 45 in the quiet rest of the cycle. A run that meets the budget needs fewer
 iterations at the clock edges themselves (slower clock lines with non-overlapping edges for the
 reset latches, fewer fast drivers), which none of the three attempts reached.
+
+Sixth step: the latch storage (`clk-latch-flip.md`) and the two-stage bottom-plate chains
+(`clk-bottom-plate-delay.md`), adopted together after their nine whole-modulator design runs,
+add no MOS and cost about as much as the landed cells: 1,873 to 2,027 Newton iterations and
+677,900 to 733,800 PSP evaluations a cycle over the nine cases (723,400 at tt, against 715,800
+before).
+The run cost stays open with the three attempts above.
