@@ -40,13 +40,13 @@ built. Each figure names the bench of `signoff/lovis.toml` and the corner that m
 | bias start-up after a 100 us ramp (<= 10 us) | startup.t_start_us | 0 | 0 | 0 | startup |
 | power-down current, VDDA (<= 2 uA) | pd.ipd_ua | 0.0034 | 0.0003 | 0.140 | pd |
 | wake-up from PD's fall, slower of two (<= 10 us) | wake.t_wake_us | 2.65 | 2.65 | **11.9** (both) | wake |
-| first-integrator settling at 220 ns (<= 0.5%) | settle.err_pct | 0.233 | 0.337 | 0.441 | settle |
+| first-integrator settling at 220 ns (<= 0.5%) | settle.err_pct | 0.233 | 0.341 | 0.442 | settle |
 | OTA PSRR at 10 kHz, nominal (>= 50 dB) | psrr.psrr_db | 98.3 | 79.9 | 116.7 | psrr |
 | OTA PSRR, worst of 10 mismatch samples (>= 50 dB) | psrr.psrr_db | 30 samples over the three corners: 56.6 at the worst (ss_cold) | | | psrr |
 | bitstream mean error at 0.25 FS (+-0.02) | dc.mean_err | -0.0033 | -0.0033 | -0.01 | dc |
-| the same, 3 mismatch samples at tt | dc.mean_err | -0.0033, -0.0033, -0.01 | | | dc |
+| the same, 3 mismatch samples at tt | dc.mean_err | +0.0033, +0.0033, -0.0033 | | | dc |
 | transfer at -0.5, 0, +0.5 FS (+-0.02) | transfer.mean_err | -0.0067, 0, 0 | | | transfer |
-| supply power (<= 130 uW, at tt) | dc.power_uw | 48.5 | (34.2) | (68.1) | dc |
+| supply power (<= 130 uW, at tt) | dc.power_uw | 48.8 | (34.4) | (68.6) | dc |
 | peak SNDR, model (>= 68 dB) | model.peak_sndr_db | model not built | | | |
 | model against transistors (+-0.015) | dc.model_diff | model not built | | | |
 | decimator rows | dec_tb, dec_flow | decimator not built | | | |
@@ -59,12 +59,14 @@ The project's own rows, from the design review:
 | BIAS_OK in a supply ramp, output current (>= 80%) | startup.i_at_ok_pct | 89.9 | 90.4 | 89.6 | startup |
 | BIAS_OK after PD, output current (>= 80%) | bias.i_at_ok_pct | 91.7 | 91.9 | 88.3 | bias |
 | two wake-ups, differing bits of the first 20 (0) | wake.repeat_diff_bits | 0 | 0 | 0 | wake |
-| least non-overlap (>= 5 ns) | clk.nonoverlap_ns | 7.56 | 7.82 | 7.90 | clk |
+| least non-overlap (>= 5 ns) | clk.nonoverlap_ns | 7.55 | 7.81 | 7.90 | clk |
+| bottom-plate delay, least (>= 3 ns, the plan's Timing) | clk.bottom_plate_ns | 3.64 | 3.94 | 3.69 | clk |
+| bottom-plate delay, largest (<= 5 ns) | clk.bottom_plate_max_ns | 4.39 | 4.79 | 4.39 | clk |
 | shunt and CMFB tie held after EN (>= 5 ns) | clk.shunt_hold_ns | 8.73 | 9.03 | 9.26 | clk |
-| P1D after D valid (> 0 ns) | clk.p1d_after_d_ns | 15.3 | 13.2 | 17.2 | clk |
-| whole modulator: CKC after P2's fall (>= 0 ns) | order.ckc_after_p2_ns | 0.28 | 0.32 | 0.26 | order |
-| whole modulator: D's change after P2's fall (>= 0 ns) | order.d_after_p2_ns | 2.81 | 4.27 | 2.15 | order |
-| whole modulator: P1D after D valid (>= 0 ns) | order.p1d_after_d_ns | 16.8 | 15.5 | 18.6 | order |
+| P1D after D valid (> 0 ns) | clk.p1d_after_d_ns | 15.2 | 12.0 | 17.7 | clk |
+| whole modulator: CKC after P2's fall (>= 0 ns) | order.ckc_after_p2_ns | 0.27 | 0.33 | 0.26 | order |
+| whole modulator: D's change after P2's fall (>= 0 ns) | order.d_after_p2_ns | 3.25 | 4.99 | 2.47 | order |
+| whole modulator: P1D after D valid (>= 0 ns) | order.p1d_after_d_ns | 16.8 | 14.8 | 19.0 | order |
 
 Figures in bold miss their limit. The whole-modulator transient (320 cycles, 172 us) runs to
 the end in CI at every corner, in the three mismatch samples and at the three transfer inputs,
@@ -79,12 +81,12 @@ dc bench prints its counts a clock cycle, over the whole 172 us:
 
 | figure (plan's budget) | tt | ss_cold | ff_hot | tt, three mismatch samples |
 |---|---|---|---|---|
-| Newton iterations a cycle | 1,977 | 1,864 | 1,946 | 1,983, 1,997, 1,970 |
-| accepted / rejected timepoints a cycle | 338 / 127 | 330 / 115 | 339 / 124 | about 337 / 127 |
-| PSP evaluations a cycle (about 420,000) | **715,800** | **674,700** | **704,500** | **713,300 to 722,800** |
+| Newton iterations a cycle | 1,998 | 1,873 | 2,027 | 1,954, 1,928, 1,976 |
+| accepted / rejected timepoints a cycle | 343 / 132 | 333 / 116 | 350 / 133 | 337 to 342 / 122 to 127 |
+| PSP evaluations a cycle (about 420,000) | **723,400** | **677,900** | **733,800** | **698,100 to 715,400** |
 
 The modulator has 362 MOS (`make count`): clock generator 178, bias 53, comparator 41, each
-integrator 43 (OTA 15 and DAC 16 of them), output buffer 4. A run takes about 20 core-minutes,
+integrator 43 (OTA 15 and DAC 16 of them), output buffer 4. A run takes 17 to 20 core-minutes,
 against the plan's 12, and stays open in `signoff/pending` (mod_run_time). Three attempts, a
 30-MOS comparator without its simulator loads, a 35-MOS bias block and a 131-MOS clock
 generator with shared delays, cut the evaluations by 5 to 17% on 40-cycle runs, but each
@@ -93,16 +95,14 @@ stopped whole runs or missed settling at ff_hot, and none is in the cells
 edge, where the clock edge, the phase drivers, the comparator and the OTA turn-ons move at once.
 
 Every figure in the tables without another note is from the schematic, in the CI run of
-2026-12-23 (`.ci/run` on a clean clone with an empty HOME, 48.9 minutes on 8 cores, 242
-core-minutes of CPU time). That run ended SIGNOFF FAIL on one item: the cost measurement refused
-the dc run at ss_cold because ngspice counted one timepoint more than accepted and rejected
-together, after the transient fallback of that run's operating point. measure/cost.py now
-allows that one timepoint (with a test); its figures above come from rerunning it on that run's
-records, and CI was not run again whole after that change. Every other item was met or stands
-in `signoff/pending`. In that run the nine whole-modulator runs took 22.7 to 26.6 minutes each
-(about 224 core-minutes, with more runs than cores and another load on the machine; 20.2
-minutes for one run alone), and the other benches about 65. On a 2-core machine that is about
-two hours, at CI's 120-minute limit, which is why the run cost stays open.
+2026-12-24 (`.ci/run` on a clean clone with an empty HOME, 34.9 minutes on 8 cores, 199
+core-minutes of CPU time), which ended SIGNOFF OPEN: every item was met or stands in
+`signoff/pending`. In that run the nine whole-modulator runs took 16.7 to 17.8 minutes each
+(about 157 core-minutes, nine runs and the other benches sharing 8 cores) and the other
+benches about 42. On a 2-core machine that is about 100 minutes, under CI's 120-minute limit but
+over the 150 core-minutes the plan allows CI in all, which is why the run cost stays open. The
+dc run at ss_cold still reaches its operating point only by ngspice's transient fallback, and
+signoff notes it (`signoff/pending`, dc_start_state).
 
 Rows not met, and every part of the specification not built yet, are listed with their reasons
 in `signoff/pending`, which CI prints.
@@ -127,7 +127,7 @@ with it one for one.
 
 One 500 ns cycle starts at a CLK rise. P2 falls, P2D two delay stages later (bottom-plate
 sampling, 3.6 to 4.8 ns over both chains and the three corners), and CKC rises as soon as P2 is low: the comparator decides on OTA2's
-output, which P2 has frozen, within 4 to 7 ns. P1 and EN1 rise a non-overlap (five delay stages) after P2D has
+output, which P2 has frozen, within 3.6 to 6.7 ns. P1 and EN1 rise a non-overlap (five delay stages) after P2D has
 fallen. P1D (DAC1 onto Cs1's left plates) rises once two things have happened: the comparator
 has decided (its DONE output, a nor of the StrongARM's two outputs) and OTA1's shunt SH1 has
 released, about 10 ns after EN1. Without a decision (the first P1 after reset, or a metastable
@@ -171,18 +171,18 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | bench | what it runs | figures | wall time of a run in the CI run above (more runs than cores) |
 |---|---|---|---|
-| dc | whole modulator, DC input at 0.25 FS, 320 cycles after RST's release, start-up step hold and supply ramp from `benches/dc_sources.py`; gear, reltol 1e-3, 10 ns step limit; `measure/cost.py` reads ngspice's counts | dc.mean_err, dc.power_uw, iterations_per_cycle, points_per_cycle, rejected_per_cycle, mos, psp_evals_per_cycle | 24.9 to 26.6 min (20.2 min alone) |
-| transfer | the dc deck at -0.5, 0 and +0.5 FS | transfer.mean_err | 22.7 to 24.3 min |
-| order | whole modulator, the dc deck's settings and a copy of its harness with the sources ramped from 0 V, for 14 us (about ten cycles after RST's release); `measure/order.py` times P2, CKC, D and P1D in each cycle (design review R3) | order.ckc_after_p2_ns, d_after_p2_ns, p1d_after_d_ns | 1.7 to 2.4 min |
-| settle | whole modulator, first P1 after reset, largest DAC step (0.5 ns step limit), then the same with a 10 times slower clock for the final value | settle.err_pct | 4.3 to 4.8 min |
-| wake | whole modulator, PD released twice with the clock running | wake.t_wake_us (the slower wake-up), both wake-up times, BIAS_OK and RST times, CM errors, repeat_diff_bits | 10.6 to 11.2 min |
-| pd | whole modulator held in power-down, clock running | pd.ipd_ua | about 1 min |
+| dc | whole modulator, DC input at 0.25 FS, 320 cycles after RST's release, start-up step hold and supply ramp from `benches/dc_sources.py`; gear, reltol 1e-3, 10 ns step limit; `measure/cost.py` reads ngspice's counts | dc.mean_err, dc.power_uw, iterations_per_cycle, points_per_cycle, rejected_per_cycle, mos, psp_evals_per_cycle | 16.7 to 17.6 min |
+| transfer | the dc deck at -0.5, 0 and +0.5 FS | transfer.mean_err | 17.4 to 17.8 min |
+| order | whole modulator, the dc deck's settings and a copy of its harness with the sources ramped from 0 V, for 14 us (about ten cycles after RST's release); `measure/order.py` times P2, CKC, D and P1D in each cycle (design review R3) | order.ckc_after_p2_ns, d_after_p2_ns, p1d_after_d_ns | 1.3 to 1.6 min |
+| settle | whole modulator, first P1 after reset, largest DAC step (0.5 ns step limit), then the same with a 10 times slower clock for the final value | settle.err_pct | 3.2 to 3.6 min |
+| wake | whole modulator, PD released twice with the clock running | wake.t_wake_us (the slower wake-up), both wake-up times, BIAS_OK and RST times, CM errors, repeat_diff_bits | 7.0 to 7.4 min |
+| pd | whole modulator held in power-down, clock running | pd.ipd_ua | about 40 s |
 | stab | each OTA in its integrating phase, Tian-style loop breaking | stab.pm_*, GBW, DC gain | 5 s |
 | psrr | both OTAs in their integrating configuration, CMFB reset as its switched-capacitor resistor | psrr.psrr_db | 1 s a run |
 | startup | bias block, 100 us supply ramp | startup.t_start_us, BIAS_OK level and current | 8 s |
 | bias | bias block, PD release and kicks | bias.t_wake_us, bias.ipd_ua, levels | 6 s |
 | otaon | OTA1 in int1's configuration, turn-on from the cut state (a design aid: no row reads it, so `signoff run` skips it) | otaon.t_on_ns, recovery times, CM error | 8 s |
-| clk | clock generator with comparator, 4.1 us with the reset released at about 1 us; edges timed by `measure/edges.py` | clk.nonoverlap_ns, shunt hold, bottom-plate delay, P1D timing, decision time, power | 1.8 to 1.9 min |
+| clk | clock generator with comparator, 4.1 us with the reset released at about 1 us; edges timed by `measure/edges.py` | clk.nonoverlap_ns, shunt hold, bottom-plate delay, P1D timing, decision time, power | about 1.1 min |
 | comp | comparator alone (not in CI: its deck uses only VDDD, so `signoff` refuses it across corners) | comp.t_dec_ns, kickback, offset | about 1 min |
 
 The settle, wake, pd and order benches ramp both supplies, the inputs, the references and PD
