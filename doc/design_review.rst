@@ -119,8 +119,8 @@ Results of those runs are in ``doc/review.md``.
    * - X5
      - About 100 fF on the comparator's O1 and O2 and 25 fF on Q and QB only for the simulator.
      - low
-     - Kept on O1 and O2, said in the cell: without them a whole run stopped in one cut, and in
-       another two wake-ups at ff_hot gave different bits. Q and QB keep a capacitor as the
+     - Kept on O1 and O2, said in the cell: without them the nine whole runs held, but two
+       wake-ups at ff_hot then gave different bits. Q and QB keep a capacitor as the
        latch's storage of X6 (``doc/notes/comp-output-loads.md``).
      - The nine whole-modulator design runs with and without the loads, then ``wake``; open in
        ``signoff/pending`` until W4 is repaired.

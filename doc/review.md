@@ -34,7 +34,7 @@ and the dc and R6 runs from signoff's own dc decks run to the end outside CI (ge
 | X2 bitstream rows in CI | `dc` at tt, ss_cold, ff_hot and three mismatch samples, `transfer` at three inputs, all run to the end in CI | met: mean error -0.0033/-0.0033/-0.01 at tt/ss_cold/ff_hot, -0.0033/-0.0033/-0.01 in the samples, -0.0067/0/0 at the transfer points, 48.5 uW; CI's run refused the ss_cold record on a cost count off by one, mended in measure/cost.py and checked by rerunning it on that record |
 | X3 start state | the first 300 ns of each bench at each corner; whole dc and transfer design runs of three other starts (`doc/notes/bench-start-state.md`) | settle, pd, wake, order and clk start from the all-zero state and converge at every corner; dc and transfer keep their start (the fallback at ss_cold, open): ramped sources stopped dc at ss_cold twice, a start without an operating point stopped transfer at -0.5 FS, and held only with an unloaded comparator that missed wake_repeat |
 | X4 main job | `make sim` | one `signoff sim` of dc at tt, about 20 minutes, prints the mean, the power and the counts |
-| X5 comparator loads | the nine whole-modulator design runs with and without the loads on O1 and O2, then the other benches (`doc/notes/comp-output-loads.md`) | kept, said in the cell: unloaded, one cut stopped a run, and another held the nine but two wake-ups at ff_hot gave different bits (wake_repeat 1); Q and QB keep 100 fF as the latch storage of X6; open |
+| X5 comparator loads | the nine whole-modulator design runs with and without the loads on O1 and O2, then the other benches (`doc/notes/comp-output-loads.md`) | kept, said in the cell: unloaded, the nine held, but two wake-ups at ff_hot then gave different bits (wake_repeat 1); Q and QB keep 100 fF as the latch storage of X6; open |
 | X6 a latch flipped by the solver | `tests/test_bitstream.py`; the nine whole-modulator design runs of the adopted cells; every dc and transfer run of CI | the reset latches store on 25 fF behind a 0.15/4 um feedback switch and the set-reset latch on 100 fF a side; the nine design runs held with no RST rising again and no late DOUT change, which the measurement refuses |
 | C2 nine runs, not twelve | the lock's model_agreement reads dc.model_diff | copied; the row waits for the model |
 | C3 overload detector in the budget | none | the detector is not built |
