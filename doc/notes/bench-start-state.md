@@ -28,12 +28,14 @@ design runs of signoff's dc and transfer decks (schematic):
 | the same | latch storage (`clk-latch-flip.md`), two-stage bottom-plate chains (`clk-bottom-plate-delay.md`) | the operating point converges; dc at ss_cold stopped at 18.26 us, 12.8 ns after a CLK rise (the other runs were ended there) |
 | no operating point: ngspice's uic, every node from 0 V as the supplies ramp | the same | transfer at -0.5 FS stopped at 15.25 us, 3.8 ns after a CLK rise (the other runs were ended there) |
 | more gmin and source steps and iterations for the operating point (gminsteps, srcsteps 100, itl1 300 to 500), first 20 ns at ss_cold | the same | gmin and source stepping still fail; ngspice falls back to the transient operating point, or fails at once |
+| supplies at their level from time zero and PD high until 3.5 us (design check of the first 20 ns, not a whole run) | the same | the operating point converges by gmin stepping at ss_cold and ff_hot, but at tt it needs the transient fallback; not run further |
 | uic, as above | the same, with the comparator's O1 and O2 unloaded (`comp-output-loads.md`) | all nine cases ran the whole 172 us, with no operating point in any (dc mean error -0.0033, -0.0033 and +0.0033 at tt, ss_cold and ff_hot); but with that comparator the wake bench's two wake-ups at ff_hot gave different bits (wake_repeat 1), so it was not adopted |
 
 Not fixed: the dc deck keeps the start whose nine runs have held with the adopted cells, and
 signoff's note on the fallback stays for dc at ss_cold (review finding X3, open in
 `signoff/pending`). The whole runs hold or stop on small numerical differences
-(`mod-newton-divergence.md`), and each start changes every run's trajectory. Next to try: a
-start that the operating point reaches at once without moving the sources (the supplies up and
-PD high at time zero, the conversion starting at PD's fall, as in the wake bench), with its nine
+(`mod-newton-divergence.md`), and each start changes every run's trajectory. Holding PD high
+with the supplies up does not give a clean operating point at every corner either (table
+above); what is left to try is a defined state that does not hang on ngspice's stepping, for
+example initial conditions on the nodes that the operating point leaves floating, with the nine
 whole runs.
