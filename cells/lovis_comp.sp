@@ -41,8 +41,9 @@ XMR4 X2 CKB VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u 
 
 * regeneration load, about 100 fF a side: the regeneration time constant near 0.2 ns, longer than
 * ngspice's step there; decisions take 3.6 to 6.7 ns (clk bench), well inside the 15 ns budget.
-* For the simulator only, and kept: without it the nine whole-modulator runs held, but two
-* wake-ups at ff_hot then gave different bits (doc/notes/comp-output-loads.md)
+* For the simulator only, and kept: without it (and with a dc start without an operating point)
+* the nine whole-modulator runs held, but two wake-ups at ff_hot then gave different bits
+* (doc/notes/comp-output-loads.md)
 XCO1 O1 VSSD cap_cmim w=8u l=8u
 XCO2 O2 VSSD cap_cmim w=8u l=8u
 

@@ -27,9 +27,8 @@ NONOVERLAP_LEVEL = 0.1
 EDGE_LEVEL = 0.5
 RESET_LEVEL = 0.1
 FIGURES = (
-    "nonoverlap_ns", "shunt_hold_ns", "bottom_plate_ns", "bottom_plate_max_ns", "p1d_after_d_ns",
-    "p1d_delay_ns",
-    "decision_ns", "rst_release_ns", "power_uw",
+    "nonoverlap_ns", "shunt_hold_ns", "bottom_plate_ns", "bottom_plate_max_ns",
+    "p1d_after_d_ns", "p1d_delay_ns", "decision_ns", "rst_release_ns", "power_uw",
 )
 
 

@@ -202,22 +202,14 @@ def test_shunt_hold_least(tmp_path, cycle, edge):
 
 
 @pytest.mark.parametrize("cycle", [FIRST, LAST])
-@pytest.mark.parametrize("edge", [("p2d", 1.0 + 2.5), ("p1d", 251.0 + 2.5)])
-def test_bottom_plate_least(tmp_path, cycle, edge):
-    signal, when = edge
-    # the P1 side is 4.0 ns elsewhere, the P2 side 3.5
-    result = measured(tmp_path, cycles={cycle: {(signal, "fall"): when}})
-    assert result["bottom_plate_ns"] == pytest.approx(2.5, abs=0.05)
-
-
-@pytest.mark.parametrize("cycle", [FIRST, LAST])
-@pytest.mark.parametrize("edge", [("p2d", 1.0 + 5.5), ("p1d", 251.0 + 5.5)])
-def test_bottom_plate_largest(tmp_path, cycle, edge):
-    signal, when = edge
-    # the P1 side is 4.0 ns elsewhere, the P2 side 3.5: the largest of either side, in any cycle
-    result = measured(tmp_path, cycles={cycle: {(signal, "fall"): when}})
-    assert result["bottom_plate_max_ns"] == pytest.approx(5.5, abs=0.05)
-    assert result["bottom_plate_ns"] == pytest.approx(3.5, abs=0.05)
+@pytest.mark.parametrize("signal, top_fall", [("p2d", 1.0), ("p1d", 251.0)])
+@pytest.mark.parametrize("delay, least, largest", [(2.5, 2.5, 4.0), (5.5, 3.5, 5.5)])
+def test_bottom_plate_least_and_largest(tmp_path, cycle, signal, top_fall, delay, least, largest):
+    # the P1 side is 4.0 ns elsewhere, the P2 side 3.5: one short or long delay on either side,
+    # in any cycle, sets the least or the largest and leaves the other figure where it was
+    result = measured(tmp_path, cycles={cycle: {(signal, "fall"): top_fall + delay}})
+    assert result["bottom_plate_ns"] == pytest.approx(least, abs=0.05)
+    assert result["bottom_plate_max_ns"] == pytest.approx(largest, abs=0.05)
 
 
 @pytest.mark.parametrize("cycle", [FIRST, LAST])
