@@ -87,8 +87,8 @@ dc bench prints its counts a clock cycle, over the whole 172 us:
 
 The modulator has 362 MOS (`make count`): clock generator 178, bias 53, comparator 41, each
 integrator 43 (OTA 15 and DAC 16 of them), output buffer 4. A run took 16.7 to 17.8 minutes in
-the CI run below, against the plan's 12 core-minutes, and the cost stays open in `signoff/pending` (mod_run_time). Three attempts, a
-30-MOS comparator without its simulator loads, a 35-MOS bias block and a 131-MOS clock
+the CI run below, against the plan's 12 core-minutes, and the cost stays open in
+`signoff/pending` (mod_run_time). Three attempts, a 30-MOS comparator without its simulator loads, a 35-MOS bias block and a 131-MOS clock
 generator with shared delays, cut the evaluations by 5 to 17% on 40-cycle runs, but each
 stopped whole runs or missed settling at ff_hot, and none is in the cells
 (`doc/notes/mod-transient-run-time.md`). Most iterations fall in the 35 ns after each clock
