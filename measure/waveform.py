@@ -5,8 +5,9 @@ import os
 import numpy as np
 
 
-def read_wrdata(path):
-    """Read a file written with wr_singlescale and wr_vecnames; return {name: array}."""
+def read_wrdata(path, scale="time"):
+    """Read a file written with wr_singlescale and wr_vecnames; return {name: array}. Its first
+    column is the scale (time, or frequency for an AC record), which must rise."""
     with open(path) as handle:
         header = handle.readline().split()
         if not header:
@@ -28,11 +29,11 @@ def read_wrdata(path):
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: non-finite values")
     columns = {name.lower(): data[:, i] for i, name in enumerate(header)}
-    time = columns.get("time")
-    if time is None:
-        raise ValueError(f"{path}: no time column")
-    if np.any(np.diff(time) < 0):
-        raise ValueError(f"{path}: time is not monotonic")
+    values = columns.get(scale)
+    if values is None:
+        raise ValueError(f"{path}: no {scale} column")
+    if np.any(np.diff(values) < 0):
+        raise ValueError(f"{path}: {scale} is not monotonic")
     return columns
 
 
