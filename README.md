@@ -33,10 +33,10 @@ built. Each figure names the bench of `signoff/lovis.toml` and the corner that m
 
 | row (limit) | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| OTA1 differential phase margin (>= 45 deg) | stab.pm_dm1_deg | 62.1 | 60.0 | 61.7 | stab |
-| OTA1 CMFB phase margin (>= 45 deg) | stab.pm_cm1_deg | 114.5 | 116.7 | 122.6 | stab |
-| OTA2 differential phase margin (>= 45 deg) | stab.pm_dm2_deg | 82.4 | 84.6 | 84.5 | stab |
-| OTA2 CMFB phase margin (>= 45 deg) | stab.pm_cm2_deg | 107.7 | 105.7 | 110.5 | stab |
+| OTA1 differential phase margin (>= 45 deg) | stab.pm_dm1_deg | 61.5 | 56.9 | 64.9 | stab (1) |
+| OTA1 CMFB phase margin (>= 45 deg) | stab.pm_cm1_deg | 117.9 | 119.4 | 137.3 | stab (1) |
+| OTA2 differential phase margin (>= 45 deg) | stab.pm_dm2_deg | 82.0 | 83.8 | 84.9 | stab (1) |
+| OTA2 CMFB phase margin (>= 45 deg) | stab.pm_cm2_deg | 115.0 | 112.0 | 167.9 | stab (1) |
 | bias start-up after a 100 us ramp (<= 10 us) | startup.t_start_us | 0 | 0 | 0 | startup |
 | power-down current, VDDA (<= 2 uA) | pd.ipd_ua | 0.0034 | 0.0003 | 0.140 | pd |
 | wake-up from PD's fall, slower of two (<= 10 us) | wake.t_wake_us | 2.65 | 2.65 | **11.9** (both) | wake |
@@ -68,7 +68,10 @@ The project's own rows, from the design review:
 | whole modulator: D's change after P2's fall (>= 0 ns) | order.d_after_p2_ns | 3.25 | 4.99 | 2.47 | order |
 | whole modulator: P1D after D valid (>= 0 ns) | order.p1d_after_d_ns | 16.8 | 14.8 | 19.0 | order |
 
-Figures in bold miss their limit. The whole-modulator transient (320 cycles, 172 us) runs to
+Figures in bold miss their limit. (1) From `signoff sim` of the stab bench on the cells
+themselves, at the output CM that the CMFB gives, not yet from a CI run; the old bench's figures
+and what moved them are in `doc/notes/ota-stab-on-cells.md`. At ff_hot OTA2's CMFB loop gain
+peaks at only 0.26 dB, so its 167.9 deg is the margin of a loop that barely has gain. The whole-modulator transient (320 cycles, 172 us) runs to
 the end in CI at every corner, in the three mismatch samples and at the three transfer inputs,
 at gear, reltol 1e-3 and a 10 ns step limit, so every bitstream row is judged there. Each run's
 record is refused if RST rises again after its release or DOUT changes later than 50 ns after a
@@ -177,11 +180,12 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 | settle | whole modulator, first P1 after reset, largest DAC step (0.5 ns step limit), then the same with a 10 times slower clock for the final value | settle.err_pct | 3.2 to 3.6 min |
 | wake | whole modulator, PD released twice with the clock running | wake.t_wake_us (the slower wake-up), both wake-up times, BIAS_OK and RST times, CM errors, repeat_diff_bits | 7.0 to 7.4 min |
 | pd | whole modulator held in power-down, clock running | pd.ipd_ua | about 40 s |
-| stab | each OTA in its integrating phase, Tian-style loop breaking | stab.pm_*, GBW, DC gain | 5 s |
+| stab | lovis_int1 in P1 and lovis_int2 in P2, the cells themselves with their neighbours of lovis_mod and the bias block (`benches/int_phase.inc`); operating point at the output CM that the switched-capacitor CMFB reaches at the end of the fourth phase of a transient; loops broken at the OTA inputs by moving three pins of the OTA instance in the netlist (`measure/stab.py`, a command bench), Tian's probes, one margin computation for the four loops | stab.pm_*, fc_*, GBW, DC gain, peak loop gain, output CM and CMC levels | 29 s at tt (`signoff sim`, not yet a CI run) |
 | psrr | both OTAs in their integrating configuration, CMFB reset as its switched-capacitor resistor | psrr.psrr_db | 1 s a run |
 | startup | bias block, 100 us supply ramp | startup.t_start_us, BIAS_OK level and current | 8 s |
 | bias | bias block, PD release and kicks | bias.t_wake_us, bias.ipd_ua, levels | 6 s |
 | otaon | OTA1 in int1's configuration, turn-on from the cut state (a design aid: no row reads it, so `signoff run` skips it) | otaon.t_on_ns, recovery times, CM error | 8 s |
+| op | the stab bench's operating point (same harness and VCMB, no probes): gm/ID, Vds - Vdsat and region of every device of both OTAs (their supply switches included) and of the bias block, read from PSP's operating-point quantities by name (`measure/op.py`, a command bench; a design aid: no row reads it) | a table a block in the run's op_table.txt; op.op_*_headroom_mv, op_*_triode | 22 s at tt (`signoff sim`) |
 | clk | clock generator with comparator, 4.1 us with the reset released at about 1 us; edges timed by `measure/edges.py` | clk.nonoverlap_ns, shunt hold, bottom-plate delay, P1D timing, decision time, power | about 1.1 min |
 | comp | comparator alone (not in CI: its deck uses only VDDD, so `signoff` refuses it across corners) | comp.t_dec_ns, kickback, offset | about 1 min |
 
@@ -201,7 +205,7 @@ after a CLK rise.
 |---|---|
 | cells/ | one SPICE subcircuit a file, `lovis_BLOCK.sp`, sizes with their reasons |
 | benches/ | ngspice decks, one a figure group |
-| measure/ | bitstream mean and power, settling error, wake-up time, clock edge timing, edge order in the whole modulator, SNDR: product code with tests |
+| measure/ | bitstream mean and power, settling error, wake-up time, clock edge timing, edge order in the whole modulator, SNDR, loop margins (stab) and the operating-point table (op) with their ngspice runs: product code with tests |
 | model/ | the ideal loop used to choose the coefficients; the behavioural model will start from it |
 | sizing/ | table decks and the sizing script |
 | signoff/ | the configuration, the locked limits (an unchanged copy) and the pending list |
