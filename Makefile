@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test unit signoff tables sizes count ideal review-r6 clean
+.PHONY: sim test unit signoff layout tables sizes count ideal review-r6 clean
 
 # the whole modulator at typical, DC input at a quarter of full scale: bitstream mean, supply
 # power and the run's cost
@@ -15,11 +15,16 @@ test: unit signoff
 unit: tables
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	@for config in $(SIGNOFF_CONFIGS); do \
+# every configuration runs, so that one that fails does not hide the others' verdicts
+signoff: layout
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+# the drawn first integrator and its picture
+layout:
+	$(PYTHON) layout/int1.py build/layout/lovis_int1.gds doc/int1_layout.png
 
 tables:
 	$(PYTHON) sizing/tables.py

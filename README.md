@@ -28,8 +28,9 @@ of 0.55 and 0.51 of the reference at -6 dBFS.
 ## Results
 
 All figures come from the schematic (kit devices with junction areas and estimated wire
-loads) in ngspice 45; nothing is drawn or extracted yet, and the behavioural model is not
-built. Each figure names the bench of `signoff/lovis.toml` and the corner that made it.
+loads) in ngspice 45; the first integrator is drawn (see Layout below) but no bench runs its
+extracted netlist yet, and the behavioural model is not built. Each figure names the bench of
+`signoff/lovis.toml` and the corner that made it.
 
 | row (limit) | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -147,6 +148,24 @@ own reset, RSTC, released half a cycle later, so D is 0 for the whole first cycl
 decision comes at the end of the first P2. The discarded cycles count from RST's release; the
 wake-up time counts from PD's fall.
 
+## Layout
+
+The first integrator (OTA1 with its CMFB, the input and virtual-ground switches, the DAC1
+switches and their gates, Cs1 and Ci1) is drawn by one gdstk script, `layout/int1.py`
+(`make layout`), as one row of 43 MOS under a channel of Metal3 tracks, with the capacitors
+above. Cs1 and Ci1 are 50 units of 11.55 um cmim in a 12 x 7 array with a ring of 34 dummies, the
+P side mirroring the N side. The input pair is interdigitated AABBBBAA and the second-stage
+NMOS and PMOS pairs are ABBA. The DAC's VSSD devices sit on their own substrate island.
+
+![first integrator](doc/int1_layout.png)
+
+| check (`signoff run signoff/int1.toml`) | result |
+|---|---|
+| DRC, kit KLayout deck, one thread | 0 errors |
+| LVS against the cells | fails on the six estimated wire-load caps, which are not drawn (`doc/notes/layout-wire-load-estimates.md`) |
+| capacitance extraction | 1,177 fF of wiring in all; VGP 118.7 fF, VGN 116.8 fF |
+| area (budget 35,000 um^2, set from the floorplan) | 32,983 um^2 |
+
 ## Using it
 
 The project needs `signoff`, its sign-off tool, installed on the machine, with ngspice 45 and
@@ -157,7 +176,9 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
   (one `signoff sim` of the dc bench, about 20 minutes) and prints the bitstream mean, the
   supply power and the run's cost a clock cycle. Until the behavioural model is built it ends
   with an error, since the model_agreement row that the dc bench also serves gets no figure.
-- `make test` runs the unit tests, then `signoff run` on each configuration in `signoff/`.
+- `make test` runs the unit tests, draws the layout, then runs `signoff run` on each
+  configuration in `signoff/`, every one of them even when an earlier one fails.
+- `make layout` writes build/layout/lovis_int1.gds and doc/int1_layout.png.
 - `make sizes` makes the gm/ID, delay and switch tables at tt, ss_cold and ff_hot and prints
   every transistor size with its reason; the cells carry the same numbers (`tests/test_sizes.py`).
 - `make review-r6` runs the DC bench at ss_cold with the input common mode at 0.225 and 0.275 V,
@@ -204,6 +225,7 @@ after a CLK rise.
 | measure/ | bitstream mean and power, settling error, wake-up time, clock edge timing, edge order in the whole modulator, SNDR: product code with tests |
 | model/ | the ideal loop used to choose the coefficients; the behavioural model will start from it |
 | sizing/ | table decks and the sizing script |
+| layout/ | the gdstk script of the drawn first integrator |
 | signoff/ | the configuration, the locked limits (an unchanged copy) and the pending list |
 | tests/ | unit tests; `tests/faults/` holds the planted faults |
 | doc/ | the design review of the plan (`doc/design_review.rst`), the review results (`doc/review.md`) and design failure notes (`doc/notes/`) |
