@@ -166,7 +166,7 @@ def top_via(d, xc, yc):
 
 def channel(d, pins, drops, y_base, order, left):
     """One Metal3 track a net; Metal2 stubs come up from the devices, Metal4 drops come down
-    from the capacitors. Ports run to the left edge, where they are labelled."""
+    from the capacitors. Ports run to the left end, where they are labelled."""
     tracks = {net: y_base + i * TRACK_PITCH for i, net in enumerate(order) if net}
     for kind, items in (("Metal2 stubs", pins), ("Metal4 drops", drops)):
         xs = sorted(x for _, x, _ in items)
@@ -194,8 +194,8 @@ def channel(d, pins, drops, y_base, order, left):
 # ---- FLOORPLAN ---------------------------------------------------------------------------------
 
 # name, w a finger, l, diffusions, fingers' gates: the schematic's sizes and finger counts.
-# MOP/MON and MLP/MLN are ABBA on one Activ each, the input pair AABBBBAA; the single-finger
-# loads MDP, MXP, MXN and MDN stand mirrored about MOP/MON
+# MOP/MON and MLP/MLN are ABBA on one Activ each, the input pair AABBBBAA. The single-finger
+# loads are ABBA by node about MOP/MON: MDP and MXP (drains on XP) outside, MXN and MDN inside
 P_SIDE = [
     ("MSP", 5, 0.13, ["LP", "VINP"], ["P2D"]),
     ("MHP", 2, 0.13, ["OUTP", "VCM"], ["SH1"]),
@@ -203,10 +203,10 @@ P_SIDE = [
     ("XOTA.MSWN", 4, 0.13, ["VSSI", "VSSA"], ["EN1"]),
     ("XOTA.MZP", 0.5, 2.5, ["XP", "ZP"], ["EN1"]),
     ("XOTA.MDP", 2.63, 8, ["XP", "VSSI"], ["XP"]),
-    ("XOTA.MXP", 2.37, 8, ["XP", "VSSI"], ["XN"]),
-    ("XOTA.MOP/MON", 1.9, 2, ["OUTP", "VSSI", "OUTN", "VSSI", "OUTP"], ["XP", "XN", "XN", "XP"]),
     ("XOTA.MXN", 2.37, 8, ["XN", "VSSI"], ["XP"]),
+    ("XOTA.MOP/MON", 1.9, 2, ["OUTP", "VSSI", "OUTN", "VSSI", "OUTP"], ["XP", "XN", "XN", "XP"]),
     ("XOTA.MDN", 2.63, 8, ["XN", "VSSI"], ["XN"]),
+    ("XOTA.MXP", 2.37, 8, ["XP", "VSSI"], ["XN"]),
     ("XOTA.MZN", 0.5, 2.5, ["XN", "ZN"], ["EN1"]),
     ("MRP", 2, 0.13, ["RP", "VCM"], ["P2"]),
     ("MZP", 1, 0.13, ["VGN", "OUTP"], ["RST"]),
@@ -387,15 +387,12 @@ def build(path):
     x = array_end + 3.0
     drops += draw_single(d, x, array_y, 6.8, "OUTP", "CMC")
     drops += draw_single(d, x, array_y + 14.0, 6.8, "OUTN", "CMC", shift=1.0)
-    channel(d, pins, drops, channel_y, order, x_left(d))
+    # ports end at the channel's left end, which keeps RST, on two 1 um gates, under the
+    # kit's antenna ratio of 200
+    channel(d, pins, drops, channel_y, order, min(x for _, x, _ in pins) - 2.5)
     os.makedirs(os.path.dirname(path), exist_ok=True)
     d.lib.write_gds(path)
     return d
-
-
-def x_left(d):
-    (left, _), _ = d.cell.bounding_box()
-    return left
 
 
 RENDER = """

@@ -154,8 +154,9 @@ The first integrator (OTA1 with its CMFB, the input and virtual-ground switches,
 switches and their gates, Cs1 and Ci1) is drawn by one gdstk script, `layout/int1.py`
 (`make layout`), as one row of 43 MOS under a channel of Metal3 tracks, with the capacitors
 above. Cs1 and Ci1 are 50 units of 11.55 um cmim in a 12 x 7 array with a ring of 34 dummies, the
-P side mirroring the N side. The input pair is interdigitated AABBBBAA and the second-stage
-NMOS and PMOS pairs are ABBA. The DAC's VSSD devices sit on their own substrate island.
+P side mirroring the N side. The input pair is interdigitated AABBBBAA, the second-stage NMOS
+and PMOS pairs are ABBA, and the four single-finger first-stage loads are ABBA by drain node.
+The DAC's VSSD devices sit on their own substrate island.
 
 ![first integrator](doc/int1_layout.png)
 
@@ -163,8 +164,8 @@ NMOS and PMOS pairs are ABBA. The DAC's VSSD devices sit on their own substrate 
 |---|---|
 | DRC, kit KLayout deck, one thread | 0 errors |
 | LVS against the cells | fails on the six estimated wire-load caps, which are not drawn (`doc/notes/layout-wire-load-estimates.md`) |
-| capacitance extraction | 1,177 fF of wiring in all; VGP 118.7 fF, VGN 116.8 fF |
-| area (budget 35,000 um^2, set from the floorplan) | 32,983 um^2 |
+| capacitance extraction | 1,130 fF of wiring in all; VGP 118.7 fF, VGN 116.8 fF |
+| area (budget 35,000 um^2, set from the floorplan) | 32,951 um^2 |
 
 ## Using it
 

@@ -21,7 +21,7 @@ matched (LVS and extraction pass, signoff 1.6c). The extracted wiring on the net
 | net | extracted | of which to VSSA | net | extracted | of which to VSSA |
 |---|---|---|---|---|---|
 | VGP | 118.7 | 39.1 | VGN | 116.8 | 40.0 |
-| OUTP | 179.2 | | OUTN | 165.5 | |
+| OUTP | 176.0 | | OUTN | 163.2 | |
 
 About 37 fF of each virtual ground's wiring lies between the top plates of Ci1 and their own
 bottom plates, in parallel with Ci1. The rest, about 80 fF a side, is four times the schematic's
