@@ -18,10 +18,14 @@ What was run: the same configuration against a copy of the cells with these six 
 matched (LVS and extraction pass, signoff 1.6c). The extracted wiring on the nets they stood for
 (fF, every net and the substrate, first cut):
 
-| net | extracted | of which to VSSA | net | extracted | of which to VSSA |
-|---|---|---|---|---|---|
-| VGP | 118.7 | 39.1 | VGN | 116.8 | 40.0 |
-| OUTP | 176.0 | | OUTN | 163.2 | |
+| net | extracted | of which to the estimate's supply | estimate |
+|---|---|---|---|
+| VGP | 118.7 | 39.1 | 19.4 |
+| VGN | 116.8 | 40.0 | 19.4 |
+| OUTP | 176.0 | 67.7 | 19.4 |
+| OUTN | 163.2 | 70.0 | 19.4 |
+| VBP | 17.1 | 1.1 | 6 |
+| CMC | 54.9 | 3.3 (VDDA) | 6 |
 
 About 37 fF of each virtual ground's wiring lies between the top plates of Ci1 and their own
 bottom plates, in parallel with Ci1. The rest, about 80 fF a side, is four times the schematic's
