@@ -27,9 +27,9 @@ matched (LVS and extraction pass, signoff 1.6c). The extracted wiring on the net
 | VBP | 17.1 | 1.1 | 6 |
 | CMC | 54.9 | 3.3 (VDDA) | 6 |
 
-About 37 fF of each virtual ground's wiring lies between the top plates of Ci1 and their own
-bottom plates, in parallel with Ci1. The rest, about 80 fF a side, is four times the schematic's
-19.4 fF estimate, so the settle row must be run on the extracted netlist before it is taken as met.
+About 37 fF of each virtual ground's wiring is to its own output (VGN to OUTP, VGP to OUTN),
+in parallel with Ci1. The rest, about 80 fF a side, is four times the schematic's 19.4 fF
+estimate, so the settle row must be run on the extracted netlist before it is taken as met.
 
 Fix needed in the cells, not made here: the six instances leave lovis_int1 and lovis_ota1 once
 the layout is what is simulated (the OTA's two also leave the OTA's own benches, or those benches
