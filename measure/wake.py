@@ -7,6 +7,9 @@ CM_TOL of its own final value (the median of the last phases of the window; its 
 VCM is printed as a static error, not counted as settling). The end of the first active phase
 of the second integrator after the release is the earliest the integrators can count as
 settled.
+
+Each OTA's worst common-mode error is the largest distance from VCM at a phase end from the
+wake-up time on, over both wake-ups (review finding W4: the CMFB must land the CM at VCM).
 """
 
 import argparse
@@ -83,15 +86,24 @@ def wake_window(data, vddd, start, stop):
     t_int = max(settled_from(falls, cm, final, CM_TOL) for (falls, cm), final in zip(ends, finals))
     t_int = max(t_int, ends[1][0][0])
 
+    t_woken = max(t_bias, t_int, t_rst)
+    worst = []
+    for falls, cm in ends:
+        after = cm[falls >= t_woken]
+        if len(after) == 0:
+            raise ValueError("no phase end after the wake-up")
+        worst.append(float(after[np.argmax(np.abs(after))]))
+
     return {
         "t_pd": t_pd,
-        "t_wake_us": (max(t_bias, t_int, t_rst) - t_pd) * 1e6,
+        "t_wake_us": (t_woken - t_pd) * 1e6,
         "t_bias_ok_us": (ok_rises[0] - t_pd) * 1e6,
         "t_rst_us": (t_rst - t_pd) * 1e6,
         "t_bias_us": (t_bias - t_pd) * 1e6,
         "cm1_mv": ends[0][1][:3] * 1e3,
         "cm2_mv": ends[1][1][:3] * 1e3,
         "cm_final_mv": [f * 1e3 for f in finals],
+        "cm_worst_mv": [v * 1e3 for v in worst],
         "t_rst": t_rst,
     }
 
@@ -122,6 +134,11 @@ def measure(path, vddd, split):
     result["t_wake2_us"] = second["t_wake_us"]
     result["repeat_diff_bits"] = int(np.sum(bits_a != bits_b))
     result["cm1_final_mv"], result["cm2_final_mv"] = first["cm_final_mv"]
+    # the signed error of largest size, of each OTA over both wake-ups, and the larger size
+    for ota in range(2):
+        pair = (first["cm_worst_mv"][ota], second["cm_worst_mv"][ota])
+        result[f"cm{ota + 1}_worst_mv"] = max(pair, key=abs)
+    result["cm_worst_mv"] = max(abs(result["cm1_worst_mv"]), abs(result["cm2_worst_mv"]))
     for k in range(3):
         result[f"cm1_err{k + 1}_mv"] = first["cm1_mv"][k]
         result[f"cm2_err{k + 1}_mv"] = first["cm2_mv"][k]

@@ -13,7 +13,7 @@ STOP = 36e-6
 
 
 def record(path, cm1_bad_until=RST1 + 1.1 * T, vbp_settle=2.6e-6, flip_bits=3, cm1_drift=0.0, cm2_static=0.0,
-           vbp_settle2=None):
+           vbp_settle2=None, cm1_static2=0.0, cm2_static2=0.0):
     t = w.time_grid(STOP, step=2e-9)
     clk = w.clock(t)
     pd = np.where((t < PD1) | ((t >= 17e-6) & (t < PD2)), w.VDDD, 0.0)
@@ -26,7 +26,8 @@ def record(path, cm1_bad_until=RST1 + 1.1 * T, vbp_settle=2.6e-6, flip_bits=3, c
     p1 = np.where(clk > 0, w.VDDD, 0.0)
     p2 = w.VDDD - p1
     cm1 = np.where(t < cm1_bad_until, 0.02, 0.0) + cm1_drift * t / STOP
-    cm2 = np.full_like(t, cm2_static)
+    cm1 = cm1 + np.where(t > SPLIT, cm1_static2, 0.0)
+    cm2 = np.full_like(t, cm2_static) + np.where(t > SPLIT, cm2_static2, 0.0)
     # DOUT: a fixed pattern after each release, with some bits flipped in the second
     bits = (np.arange(40) * 7 % 5) > 1
     dout = np.zeros_like(t)
@@ -111,6 +112,32 @@ def test_static_common_mode_error_is_not_settling(tmp_path):
     assert result["t_wake_us"] == pytest.approx(expected, abs=0.01)
     assert result["cm2_final_mv"] == pytest.approx(-15.0, abs=0.1)
     assert result["cm1_final_mv"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_worst_common_mode_error_counts_from_the_wake_up(tmp_path):
+    # OTA1 is 20 mV off before it has settled: that is wake-up, not a static error
+    record(tmp_path / "w.dat")
+    result = wake.measure(tmp_path / "w.dat", w.VDDD, SPLIT)
+    assert result["cm1_worst_mv"] == pytest.approx(0.0, abs=0.1)
+    assert result["cm_worst_mv"] == pytest.approx(0.0, abs=0.1)
+
+
+@pytest.mark.parametrize("cm1, cm2, worst", [(-0.012, 0.030, 30.0), (0.030, -0.012, 30.0)])
+def test_worst_common_mode_error_takes_the_larger_ota(tmp_path, cm1, cm2, worst):
+    # OTA1's error only in the second wake-up, OTA2's in both; both orders of the two sizes
+    record(tmp_path / "w.dat", cm1_bad_until=0.0, cm2_static=cm2, cm1_static2=cm1)
+    result = wake.measure(tmp_path / "w.dat", w.VDDD, SPLIT)
+    assert result["cm1_worst_mv"] == pytest.approx(cm1 * 1e3, abs=0.1)
+    assert result["cm2_worst_mv"] == pytest.approx(cm2 * 1e3, abs=0.1)
+    assert result["cm_worst_mv"] == pytest.approx(worst, abs=0.1)
+
+
+def test_worst_common_mode_error_keeps_its_sign(tmp_path):
+    # -25 mV in the second wake-up outweighs +10 mV in the first
+    record(tmp_path / "w.dat", cm1_bad_until=0.0, cm2_static=0.010, cm2_static2=-0.035)
+    result = wake.measure(tmp_path / "w.dat", w.VDDD, SPLIT)
+    assert result["cm2_worst_mv"] == pytest.approx(-25.0, abs=0.1)
+    assert result["cm_worst_mv"] == pytest.approx(25.0, abs=0.1)
 
 
 def test_missing_input_fails(tmp_path):

@@ -200,7 +200,7 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 | transfer | the dc deck at -0.5, 0 and +0.5 FS | transfer.mean_err | 17.4 to 17.8 min |
 | order | whole modulator, the dc deck's settings and a copy of its harness with the sources ramped from 0 V, for 14 us (about ten cycles after RST's release); `measure/order.py` times P2, CKC, D and P1D in each cycle (design review R3) | order.ckc_after_p2_ns, d_after_p2_ns, p1d_after_d_ns | 1.3 to 1.6 min |
 | settle | whole modulator, first P1 after reset, largest DAC step (0.5 ns step limit), then the same with a 10 times slower clock for the final value | settle.err_pct | 3.2 to 3.6 min |
-| wake | whole modulator, PD released twice with the clock running | wake.t_wake_us (the slower wake-up), both wake-up times, BIAS_OK and RST times, CM errors, repeat_diff_bits | 7.0 to 7.4 min |
+| wake | whole modulator, PD released twice with the clock running | wake.t_wake_us (the slower wake-up), both wake-up times, BIAS_OK and RST times, CM errors of the first phases and each OTA's worst CM error from the wake-up on (cm1_worst_mv, cm2_worst_mv, cm_worst_mv), repeat_diff_bits | 7.0 to 7.4 min |
 | pd | whole modulator held in power-down, clock running | pd.ipd_ua | about 40 s |
 | stab | lovis_int1 in P1 and lovis_int2 in P2, the cells themselves with their neighbours of lovis_mod and the bias block (`benches/int_phase.inc`); operating point at the output CM that the switched-capacitor CMFB reaches at the end of the fourth phase of a transient; loops broken at the OTA inputs by moving three pins of the OTA instance in the netlist (`measure/stab.py`, a command bench), Tian's probes, one margin computation for the four loops | stab.pm_*, fc_*, GBW, DC gain, peak loop gain, output CM and CMC levels | 29 s at tt (`signoff sim`, not yet a CI run) |
 | psrr | both OTAs in their integrating configuration, CMFB reset as its switched-capacitor resistor | psrr.psrr_db | 1 s a run |

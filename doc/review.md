@@ -41,6 +41,16 @@ and the dc and R6 runs from signoff's own dc decks run to the end outside CI (ge
 | C4 proof before CI | nine whole runs of each adopted circuit | each candidate was run as nine design runs or stopped first on 40-cycle profiles; only the landed cells held all nine, with the landed dc harness |
 | C5 bottom-plate delay | `clk`, rows bottom_plate and bottom_plate_max; the nine whole-modulator design runs | two full delay stages in each chain: least 3.64/3.94/3.69 ns and largest 4.39/4.79/4.39 ns at tt/ss_cold/ff_hot (signoff sim, schematic); a longer first stage stopped whole runs in four cuts and was not adopted (`doc/notes/clk-bottom-plate-delay.md`) |
 
+## Review of the whole-modulator landing (W3 to W7)
+
+| finding | run that answers it | result |
+|---|---|---|
+| W3 settling and OTA1's gain | `stab` (DC gain), `settle` | not repaired. OTA1's DC gain on the cells is 53.8/55.5/38.1 dB at tt/ss_cold/ff_hot (signoff sim of 2026-12-24, schematic), under the plan's 60 dB. In the records of the W4 attempt below, the first integrator's step at the first P1 after reset rings: at ss_cold the output passes 0.16 to 0.18 V at 100 ns and 0.18 to 0.21 V at 150 ns on its way to 0.150 V, so the settle figure at 220 ns rides on the ring's phase (`doc/notes/ota-output-cm.md`); the worst-window settle case is not built |
+| W4 output common mode | `wake` prints each OTA's worst CM error at a phase end from the wake-up on (cm1_worst_mv, cm2_worst_mv, cm_worst_mv, `tests/test_wake.py`); a design deck of both integrators | not repaired. A replica of each OTA for VCMB with a kick capacitor from ENB to CMC landed every CM within 8 mV and met wake_up at ff_hot (2.15 us), but first_integrator_settling then missed at ss_cold (0.56%) and two wake-ups differed in 8 of 20 bits at tt; not adopted, wake_up stays pending (`doc/notes/ota-output-cm.md`) |
+| W5 and W7 stab on a copy | `stab`, now a command bench (`measure/stab.py`) on lovis_int1 and lovis_int2 with their lovis_mod neighbours, the loop broken at the OTA's pins, the operating point from a four-cycle transient of the phases (`benches/int_phase.inc`) | margins 61.5/56.9/64.9 deg (OTA1), 82.0/83.8/84.9 deg (OTA2), CMFB 117.9/119.4/137.3 and 115.0/112.0/167.9 deg at tt/ss_cold/ff_hot (signoff sim of 2026-12-24, schematic); at ff_hot OTA2's CM loop gain peaks at 0.26 dB, so its margin says little (`doc/notes/ota-stab-on-cells.md`) |
+| W6 two documentation folders | the tree | one folder, `doc/`, with the design review table, these results and the design failure notes |
+| operating-point bench | `op` (`measure/op.py`, a design aid that no row reads) at stab's operating point | tt: every OTA and bias device in saturation, least headroom 36 mV (OTA1's output NMOS); ss_cold: the bias block's XMNTS 42 mV into triode (the headroom detector's branch); ff_hot: both OTAs' output NMOS out of saturation by 67 and 43 mV, with the output CM 40 and 113 mV low (W4) (`doc/notes/op-bench-headroom.md`) |
+
 ## Not yet run
 
 - R5 (overload) needs the overload detector, which is not built. Its run (1.2 FS until the
