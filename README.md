@@ -34,10 +34,10 @@ extracted netlist yet, and the behavioural model is not built. Each figure names
 
 | row (limit) | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| OTA1 differential phase margin (>= 45 deg) | stab.pm_dm1_deg | 61.5 | 56.9 | 64.9 | stab (1) |
-| OTA1 CMFB phase margin (>= 45 deg) | stab.pm_cm1_deg | 117.9 | 119.4 | 137.3 | stab (1) |
-| OTA2 differential phase margin (>= 45 deg) | stab.pm_dm2_deg | 82.0 | 83.8 | 84.9 | stab (1) |
-| OTA2 CMFB phase margin (>= 45 deg) | stab.pm_cm2_deg | 115.0 | 112.0 | 167.9 | stab (1) |
+| OTA1 differential phase margin (>= 45 deg) | stab.pm_dm1_deg | 61.5 | 56.9 | 64.9 | stab |
+| OTA1 CMFB phase margin (>= 45 deg) | stab.pm_cm1_deg | 117.9 | 119.4 | 137.3 | stab |
+| OTA2 differential phase margin (>= 45 deg) | stab.pm_dm2_deg | 82.0 | 83.8 | 84.9 | stab |
+| OTA2 CMFB phase margin (>= 45 deg) | stab.pm_cm2_deg | 115.0 | 112.0 | 167.9 | stab |
 | bias start-up after a 100 us ramp (<= 10 us) | startup.t_start_us | 0 | 0 | 0 | startup |
 | power-down current, VDDA (<= 2 uA) | pd.ipd_ua | 0.0034 | 0.0003 | 0.140 | pd |
 | wake-up from PD's fall, slower of two (<= 10 us) | wake.t_wake_us | 2.65 | 2.65 | **11.9** (both) | wake |
@@ -68,11 +68,9 @@ The project's own rows, from the design review:
 | whole modulator: CKC after P2's fall (>= 0 ns) | order.ckc_after_p2_ns | 0.27 | 0.33 | 0.26 | order |
 | whole modulator: D's change after P2's fall (>= 0 ns) | order.d_after_p2_ns | 3.25 | 4.99 | 2.47 | order |
 | whole modulator: P1D after D valid (>= 0 ns) | order.p1d_after_d_ns | 16.8 | 14.8 | 19.0 | order |
+| worst output CM error of either OTA from the wake-up on (no row yet: review W4 is open) | wake.cm_worst_mv | 31.5 | 67.8 | 111.7 | wake |
 
-Figures in bold miss their limit. (1) From `signoff sim` of the stab bench on the cells
-themselves, at the output CM that the CMFB gives, not yet from a CI run; the old bench's figures
-and what moved them are in `doc/notes/ota-stab-on-cells.md`. At ff_hot OTA2's CMFB loop gain
-peaks at only 0.26 dB, so its 167.9 deg is the margin of a loop that barely has gain. The whole-modulator transient (320 cycles, 172 us) runs to
+Figures in bold miss their limit. The stab figures come from the bench on the cells themselves, at the output CM that the CMFB gives (the old bench's figures and what moved them are in `doc/notes/ota-stab-on-cells.md`); at ff_hot OTA2's CMFB loop gain peaks at only 0.26 dB, so its 167.9 deg is the margin of a loop that barely has gain. The whole-modulator transient (320 cycles, 172 us) runs to
 the end in CI at every corner, in the three mismatch samples and at the three transfer inputs,
 at gear, reltol 1e-3 and a 10 ns step limit, so every bitstream row is judged there. Each run's
 record is refused if RST rises again after its release or DOUT changes later than 50 ns after a
@@ -90,8 +88,9 @@ dc bench prints its counts a clock cycle, over the whole 172 us:
 | PSP evaluations a cycle (about 420,000) | **723,400** | **677,900** | **733,800** | **698,100 to 715,400** |
 
 The modulator has 362 MOS (`make count`): clock generator 178, bias 53, comparator 41, each
-integrator 43 (OTA 15 and DAC 16 of them), output buffer 4. A run took 16.7 to 17.8 minutes in
-the CI run below, against the plan's 12 core-minutes, and the cost stays open in
+integrator 43 (OTA 15 and DAC 16 of them), output buffer 4. A run took 24.0 to 25.3 minutes in
+the CI run below (16.7 to 17.8 minutes, for the same Newton iterations, in the CI run of the day
+before), against the plan's 12 core-minutes, and the cost stays open in
 `signoff/pending` (mod_run_time). Three attempts, a 30-MOS comparator without its simulator loads, a 35-MOS bias block and a 131-MOS clock
 generator with shared delays, cut the evaluations by 5 to 17% on 40-cycle runs, but each
 stopped whole runs or missed settling at ff_hot, and none is in the cells
@@ -99,12 +98,14 @@ stopped whole runs or missed settling at ff_hot, and none is in the cells
 edge, where the clock edge, the phase drivers, the comparator and the OTA turn-ons move at once.
 
 Every figure in the tables without another note is from the schematic, in the CI run of
-2026-12-24 (`.ci/run` on a clean clone with an empty HOME, 34.9 minutes on 8 cores, 199
-core-minutes of CPU time), which ended SIGNOFF OPEN: every item was met or stands in
-`signoff/pending`. In that run the nine whole-modulator runs took 16.7 to 17.8 minutes each
-(about 157 core-minutes, nine runs and the other benches sharing 8 cores) and the other
-benches about 42. On a 2-core machine that is about 100 minutes, under CI's 120-minute limit but
-over the 150 core-minutes the plan allows CI in all, which is why the run cost stays open. The
+2026-12-24 (`.ci/run` on a clean clone of the commit that added the wake bench's CM figures, with
+an empty HOME: 49.5 minutes on 8 cores, 285 core-minutes of CPU time), which ended SIGNOFF OPEN
+for both configurations: every item was met or stands in `signoff/pending`. In that run the nine
+whole-modulator runs took 24.0 to 25.3 minutes each, nine runs and the other benches sharing 8
+cores; the day before the same runs, with the same iteration counts, took 16.7 to 17.8 minutes
+and CI 199 core-minutes, so this machine ran about 40% slower. At either speed CI is over the
+150 core-minutes that the plan allows it in all, and at this run's speed a 2-core machine would
+need about 143 minutes, over CI's 120-minute limit; the run cost stays open (mod_run_time). The
 dc run at ss_cold still reaches its operating point only by ngspice's transient fallback, and
 signoff notes it (`signoff/pending`, dc_start_state).
 
@@ -194,21 +195,21 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Benches
 
-| bench | what it runs | figures | wall time of a run in the CI run above (more runs than cores) |
+| bench | what it runs | figures | wall time of a run in the CI run above (more runs than cores; about 40% slower than the day before) |
 |---|---|---|---|
-| dc | whole modulator, DC input at 0.25 FS, 320 cycles after RST's release, start-up step hold and supply ramp from `benches/dc_sources.py`; gear, reltol 1e-3, 10 ns step limit; `measure/cost.py` reads ngspice's counts | dc.mean_err, dc.power_uw, iterations_per_cycle, points_per_cycle, rejected_per_cycle, mos, psp_evals_per_cycle | 16.7 to 17.6 min |
-| transfer | the dc deck at -0.5, 0 and +0.5 FS | transfer.mean_err | 17.4 to 17.8 min |
-| order | whole modulator, the dc deck's settings and a copy of its harness with the sources ramped from 0 V, for 14 us (about ten cycles after RST's release); `measure/order.py` times P2, CKC, D and P1D in each cycle (design review R3) | order.ckc_after_p2_ns, d_after_p2_ns, p1d_after_d_ns | 1.3 to 1.6 min |
-| settle | whole modulator, first P1 after reset, largest DAC step (0.5 ns step limit), then the same with a 10 times slower clock for the final value | settle.err_pct | 3.2 to 3.6 min |
-| wake | whole modulator, PD released twice with the clock running | wake.t_wake_us (the slower wake-up), both wake-up times, BIAS_OK and RST times, CM errors of the first phases and each OTA's worst CM error from the wake-up on (cm1_worst_mv, cm2_worst_mv, cm_worst_mv), repeat_diff_bits | 7.0 to 7.4 min |
-| pd | whole modulator held in power-down, clock running | pd.ipd_ua | about 40 s |
-| stab | lovis_int1 in P1 and lovis_int2 in P2, the cells themselves with their neighbours of lovis_mod and the bias block (`benches/int_phase.inc`); operating point at the output CM that the switched-capacitor CMFB reaches at the end of the fourth phase of a transient; loops broken at the OTA inputs by moving three pins of the OTA instance in the netlist (`measure/stab.py`, a command bench), Tian's probes, one margin computation for the four loops | stab.pm_*, fc_*, GBW, DC gain, peak loop gain, output CM and CMC levels | 29 s at tt (`signoff sim`, not yet a CI run) |
-| psrr | both OTAs in their integrating configuration, CMFB reset as its switched-capacitor resistor | psrr.psrr_db | 1 s a run |
-| startup | bias block, 100 us supply ramp | startup.t_start_us, BIAS_OK level and current | 8 s |
-| bias | bias block, PD release and kicks | bias.t_wake_us, bias.ipd_ua, levels | 6 s |
+| dc | whole modulator, DC input at 0.25 FS, 320 cycles after RST's release, start-up step hold and supply ramp from `benches/dc_sources.py`; gear, reltol 1e-3, 10 ns step limit; `measure/cost.py` reads ngspice's counts | dc.mean_err, dc.power_uw, iterations_per_cycle, points_per_cycle, rejected_per_cycle, mos, psp_evals_per_cycle | 24.0 to 25.3 min |
+| transfer | the dc deck at -0.5, 0 and +0.5 FS | transfer.mean_err | 24.2 to 25.0 min |
+| order | whole modulator, the dc deck's settings and a copy of its harness with the sources ramped from 0 V, for 14 us (about ten cycles after RST's release); `measure/order.py` times P2, CKC, D and P1D in each cycle (design review R3) | order.ckc_after_p2_ns, d_after_p2_ns, p1d_after_d_ns | 1.5 to 2.0 min |
+| settle | whole modulator, first P1 after reset, largest DAC step (0.5 ns step limit), then the same with a 10 times slower clock for the final value | settle.err_pct | 5.0 to 5.5 min |
+| wake | whole modulator, PD released twice with the clock running | wake.t_wake_us (the slower wake-up), both wake-up times, BIAS_OK and RST times, CM errors of the first phases and each OTA's worst CM error from the wake-up on (cm1_worst_mv, cm2_worst_mv, cm_worst_mv), repeat_diff_bits | 9.7 to 10.8 min |
+| pd | whole modulator held in power-down, clock running | pd.ipd_ua | 48 to 63 s |
+| stab | lovis_int1 in P1 and lovis_int2 in P2, the cells themselves with their neighbours of lovis_mod and the bias block (`benches/int_phase.inc`); operating point at the output CM that the switched-capacitor CMFB reaches at the end of the fourth phase of a transient; loops broken at the OTA inputs by moving three pins of the OTA instance in the netlist (`measure/stab.py`, a command bench), Tian's probes, one margin computation for the four loops | stab.pm_*, fc_*, GBW, DC gain, peak loop gain, output CM and CMC levels | 32 to 39 s |
+| psrr | both OTAs in their integrating configuration, CMFB reset as its switched-capacitor resistor | psrr.psrr_db | 2 to 7 s a run |
+| startup | bias block, 100 us supply ramp | startup.t_start_us, BIAS_OK level and current | 11 to 12 s |
+| bias | bias block, PD release and kicks | bias.t_wake_us, bias.ipd_ua, levels | 7 to 8 s |
 | otaon | OTA1 in int1's configuration, turn-on from the cut state (a design aid: no row reads it, so `signoff run` skips it) | otaon.t_on_ns, recovery times, CM error | 8 s |
 | op | the stab bench's operating point (same harness and VCMB, no probes): gm/ID, Vds - Vdsat and region of every device of both OTAs (their supply switches included) and of the bias block, read from PSP's operating-point quantities by name (`measure/op.py`, a command bench; a design aid: no row reads it) | a table a block in the run's op_table.txt; op.op_*_headroom_mv, op_*_triode | 22 s at tt (`signoff sim`) |
-| clk | clock generator with comparator, 4.1 us with the reset released at about 1 us; edges timed by `measure/edges.py` | clk.nonoverlap_ns, shunt hold, bottom-plate delay, P1D timing, decision time, power | about 1.1 min |
+| clk | clock generator with comparator, 4.1 us with the reset released at about 1 us; edges timed by `measure/edges.py` | clk.nonoverlap_ns, shunt hold, bottom-plate delay, P1D timing, decision time, power | about 1.4 min |
 | comp | comparator alone (not in CI: its deck uses only VDDD, so `signoff` refuses it across corners) | comp.t_dec_ns, kickback, offset | about 1 min |
 
 The settle, wake, pd and order benches ramp both supplies, the inputs, the references and PD
