@@ -26,7 +26,7 @@ and with 1 / 2 um CMFB ties against wider ones from 0.0002 to 0.59%.
 
 Cause, as read from these records (no run isolates it yet): a large-signal step, slewing and an
 overshoot well above what the small-signal margins give (stab: 56.9 to 64.9 deg for OTA1, which
-would give a few per cent), so the overshoot comes from the slew and its recovery through the
+would give under 10%), so the overshoot comes from the slew and its recovery through the
 Miller loop, and from the turn-on of OTA1 in the same phase.
 
 Next: runs that separate the feedforward (a slower P1D edge or series resistance in DAC1), the
