@@ -29,7 +29,25 @@ overshoot well above what the small-signal margins give (stab: 56.9 to 64.9 deg 
 would give under 10%), so the overshoot comes from the slew and its recovery through the
 Miller loop, and from the turn-on of OTA1 in the same phase.
 
-Next: runs that separate the feedforward (a slower P1D edge or series resistance in DAC1), the
-slew (OTA1's tail and second-stage current against Cc) and the turn-on (the same step a cycle
-later, OTA1 already on); then settle judged at its worst window (review W3), before the VCMB
-replica can land.
+Runs that separate the causes (design deck outside the project's benches: lovis_int1 and
+lovis_int2 with the bias block and ideal phases, input at +FS, D held at -FS, RST released one
+cycle before; schematic, committed cells; differential output in volts at 60, 80, 100, 150 and
+220 ns after P1 rises, tt / ss_cold):
+
+| case | tt | ss_cold |
+|---|---|---|
+| as in the cells (P1D edge 1 ns) | 0.157, 0.199, 0.169, 0.149, 0.1493 | 0.105, 0.189, 0.188, 0.153, 0.1500 |
+| P1D edge 20 ns (less feedforward) | 0.107, 0.195, 0.183, 0.149, 0.1493 | 0.054, 0.155, 0.200, 0.153, 0.1501 |
+| the next P1, a second 150 mV step from 0.15 V | 0.284, 0.363, 0.352, 0.296, 0.2974 | 0.204, 0.279, 0.356, 0.314, 0.2991 |
+| OTA1's Cc 1.5 pF instead of 1.0 pF | 0.137, 0.174, 0.161, 0.151, 0.1495 | 0.094, 0.167, 0.172, 0.154, 0.1505 |
+
+A slower DAC edge removes the wrong-way jump but not the overshoot (30 to 33%), and the next
+step overshoots as much (43 to 48% of its step), so neither the feedforward nor the first
+turn-on after reset makes the ring. A larger Cc halves the overshoot (15 to 16%) but leaves a
+slower tail (0.3% above the final value at 220 ns at ss_cold). The overshoot is that of a loop
+with much less margin than the stab bench's 57 to 65 degrees: in the phase itself OTA1 turns on
+from its cut state each time (its Cc floats in the idle phase, Rz is open), and slews.
+
+Next: find where the phase margin of the real phase goes (the turned-on OTA at its real CM, the
+next stage's Cs2 and the CMFB caps as load, the Rz switch), then settle judged at its worst
+window (review W3), before the VCMB replica can land.
