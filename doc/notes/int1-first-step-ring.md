@@ -43,8 +43,8 @@ cycle before; schematic, committed cells; differential output in volts at 60, 80
 
 A slower DAC edge removes the wrong-way jump but not the overshoot (30 to 33%), and the next
 step overshoots as much (43 to 48% of its step), so neither the feedforward nor the first
-turn-on after reset makes the ring. A larger Cc halves the overshoot (15 to 16%) but leaves a
-slower tail (0.3% above the final value at 220 ns at ss_cold). The overshoot is that of a loop
+turn-on after reset makes the ring. A larger Cc halves the overshoot (14 to 16%) but leaves a
+slower tail (at ss_cold 0.5 mV above the committed cells' value at 220 ns). The overshoot is that of a loop
 with much less margin than the stab bench's 57 to 65 degrees: in the phase itself OTA1 turns on
 from its cut state each time (its Cc floats in the idle phase, Rz is open), and slews.
 
