@@ -164,10 +164,11 @@ The DAC's VSSD devices sit on their own substrate island.
 
 ![first integrator](doc/int1_layout.png)
 
-| check (`signoff run signoff/int1.toml`) | result |
+| check (`signoff run signoff/int1.toml`, CI run of 2026-12-24) | result |
 |---|---|
 | DRC, kit KLayout deck, one thread | 0 errors |
-| LVS against the cells | fails on the six estimated wire-load caps, which are not drawn (`doc/notes/layout-wire-load-estimates.md`) |
+| LVS against the cells | open in `signoff/pending`: the six estimated wire-load caps of the cells are not drawn (`doc/notes/layout-wire-load-estimates.md`) |
+| spec | open in `signoff/pending`: the analog configuration needs a bench row on the extracted int1 (settle), not built yet; the area row passes |
 | capacitance extraction | 1,130 fF of wiring in all; VGP 118.7 fF, VGN 116.8 fF |
 | area (budget 35,000 um^2, set from the floorplan) | 32,951 um^2 |
 
