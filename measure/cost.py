@@ -12,6 +12,7 @@ import sys
 
 import numpy as np
 
+from measure.spice import MOS_MODELS
 from measure.waveform import read_wrdata, column, crossings, record_path
 
 COUNTS = {
@@ -20,7 +21,6 @@ COUNTS = {
     "Accepted timepoints": "accepted",
     "Rejected timepoints": "rejected",
 }
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
 
 def read_counts(path):
