@@ -12,9 +12,29 @@ PD2, OK2, RST2 = 21.1e-6, 22.1e-6, 23.25e-6 + 2e-9
 STOP = 36e-6
 
 
+# a steady-state common-mode pattern a cycle, 14 mV from least to largest, mean zero, repeating
+# every eight cycles as a 0.25 FS input's bits do
+PATTERN = np.array([-7.0, -3.0, 2.0, 7.0, 4.0, 0.0, -2.0, -1.0]) * 1e-3
+
+
+def cycle_pattern(t, pattern):
+    """pattern[k mod 8] through the k-th clock cycle (a cycle starts at a CLK rise)."""
+    index = np.floor((t - T / 2) / T).astype(int) % len(pattern)
+    return pattern[index]
+
+
+def release_drift(t, size, span):
+    """A common mode size off its final value at each reset release, reaching it linearly in span."""
+    drift = np.zeros_like(t)
+    for release in (RST1, RST2):
+        left = np.clip(1 - (t - release) / span, 0.0, 1.0)
+        drift = np.where((t >= release - 2e-9) & (t < release + span), size * left, drift)
+    return drift
+
+
 def record(path, cm1_bad_until=RST1 + 1.1 * T, vbp_settle=2.6e-6, flip_bits=3, cm1_drift=0.0, cm2_static=0.0,
-           vbp_settle2=None, cm1_static2=0.0, cm2_static2=0.0):
-    t = w.time_grid(STOP, step=2e-9)
+           vbp_settle2=None, cm1_static2=0.0, cm2_static2=0.0, cm1_steady=0.0, cm2_steady=0.0, stop=STOP):
+    t = w.time_grid(stop, step=2e-9)
     clk = w.clock(t)
     pd = np.where((t < PD1) | ((t >= 17e-6) & (t < PD2)), w.VDDD, 0.0)
     rst = np.where((t < RST1) | ((t >= 17e-6) & (t < RST2)), w.VDDD, 0.0)
@@ -28,6 +48,8 @@ def record(path, cm1_bad_until=RST1 + 1.1 * T, vbp_settle=2.6e-6, flip_bits=3, c
     cm1 = np.where(t < cm1_bad_until, 0.02, 0.0) + cm1_drift * t / STOP
     cm1 = cm1 + np.where(t > SPLIT, cm1_static2, 0.0)
     cm2 = np.full_like(t, cm2_static) + np.where(t > SPLIT, cm2_static2, 0.0)
+    cm1 = cm1 + cm1_steady
+    cm2 = cm2 + cm2_steady
     # DOUT: a fixed pattern after each release, with some bits flipped in the second
     bits = (np.arange(40) * 7 % 5) > 1
     dout = np.zeros_like(t)
@@ -138,6 +160,59 @@ def test_worst_common_mode_error_keeps_its_sign(tmp_path):
     result = wake.measure(tmp_path / "w.dat", w.VDDD, SPLIT)
     assert result["cm2_worst_mv"] == pytest.approx(-25.0, abs=0.1)
     assert result["cm_worst_mv"] == pytest.approx(25.0, abs=0.1)
+
+
+# the first P2 after the release ends at the CLK rise a period after it: the earliest wake-up
+AT_ONCE = (RST1 - 2e-9 + T - PD1) * 1e6
+
+
+@pytest.mark.parametrize("ota", [1, 2])
+def test_steady_common_mode_pattern_is_settled(tmp_path, ota):
+    # either OTA's output CM follows a fixed 14 mV pattern around a constant 40 mV below VCM from
+    # its first phase on, in both wake-ups: both integrators are settled at once
+    steady = -0.040 + cycle_pattern(w.time_grid(STOP, step=2e-9), PATTERN)
+    record(tmp_path / "w.dat", cm1_bad_until=0.0, **{f"cm{ota}_steady": steady})
+    result = wake.measure(tmp_path / "w.dat", w.VDDD, SPLIT)
+    assert result["t_wake1_us"] == pytest.approx(AT_ONCE, abs=0.01)
+    assert result["t_wake2_us"] == pytest.approx(AT_ONCE, abs=0.01)
+    assert result["t_wake_us"] == pytest.approx(AT_ONCE, abs=0.01)
+    assert result[f"cm{ota}_final_mv"] == pytest.approx(-40.0, abs=0.1)
+
+
+# The same pattern drifting 10 mV onto its mean over 8 us from each release. Phase end j of a
+# window comes t_j = 248 ns (P1) or 498 ns (P2) + j T after the release, and the mean of the eight
+# from j is off its final value by 10 mV x (1 - (t_j + 3.5 T)/8 us) while all eight still drift:
+# 2.50 mV (P1) and 2.19 mV (P2) from j = 8; from j = 9 the last of them has stopped and the means
+# are 1.92 and 1.64 mV, inside 2 mV, so each integrator settles at its phase end j = 9.
+@pytest.mark.parametrize("ota, ends_at", [(1, RST1 - 2e-9 + T / 2 + 9 * T),
+                                          (2, RST1 - 2e-9 + T + 9 * T)])
+def test_drifting_common_mode_pattern_is_not_settled(tmp_path, ota, ends_at):
+    t = w.time_grid(STOP, step=2e-9)
+    steady = -0.040 + cycle_pattern(t, PATTERN) + release_drift(t, 0.010, 8e-6)
+    record(tmp_path / "w.dat", cm1_bad_until=0.0, **{f"cm{ota}_steady": steady})
+    result = wake.measure(tmp_path / "w.dat", w.VDDD, SPLIT)
+    assert result["t_wake1_us"] == pytest.approx((ends_at - PD1) * 1e6, abs=0.01)
+    assert result["t_wake2_us"] == pytest.approx((ends_at - PD1) * 1e6, abs=0.01)
+    assert result["t_wake_us"] > AT_ONCE + 3
+
+
+def test_one_late_phase_end_outside_the_pattern_sets_the_time(tmp_path):
+    # the pattern holds, but one P1 end four cycles after the release lies 20 mV above its band
+    t = w.time_grid(STOP, step=2e-9)
+    late = RST1 - 2e-9 + 4 * T
+    kick = np.where((t >= late) & (t < late + T), 0.020, 0.0)
+    record(tmp_path / "w.dat", cm1_bad_until=0.0, cm1_steady=-0.040 + cycle_pattern(t, PATTERN) + kick)
+    result = wake.measure(tmp_path / "w.dat", w.VDDD, SPLIT)
+    # the next P1 end, 4.5 periods after the release, is the first inside the band for good
+    assert result["t_wake1_us"] == pytest.approx((late + 1.5 * T - PD1) * 1e6, abs=0.01)
+    assert result["t_wake2_us"] == pytest.approx(AT_ONCE, abs=0.01)
+
+
+def test_too_few_phase_ends_for_the_final_band_fail(tmp_path):
+    # the record stops about seven cycles after the second release
+    record(tmp_path / "w.dat", stop=27e-6)
+    with pytest.raises(ValueError, match="final band"):
+        wake.measure(tmp_path / "w.dat", w.VDDD, SPLIT)
 
 
 def test_missing_input_fails(tmp_path):
