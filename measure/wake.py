@@ -1,12 +1,20 @@
 """Wake-up time from power-down release, and the repeatability of two wake-ups.
 
 Counted from PD's fall (not from the reset's release, which comes later): the bias line VBP,
-sampled at every CLK rise, stays within VBP_TOL of its final value, the reset is released,
-and every later active phase of each integrator ends with its output common mode within
-CM_TOL of its own final value (the median of the last phases of the window; its distance from
-VCM is printed as a static error, not counted as settling). The end of the first active phase
-of the second integrator after the release is the earliest the integrators can count as
-settled.
+sampled at every CLK rise, stays within VBP_TOL of its final value, the reset is released, and
+each integrator's output common mode has settled. An integrator's CM at the end of its active
+phases keeps a steady pattern that follows the loop's bits (it moves with the integrator's
+state), so it counts as settled from the first phase end after the release from which
+
+- every phase end lies inside the band of the window's final FINAL_PHASES phase ends (their
+  least to their largest) widened by CM_TOL on each side, and
+- the mean of every MEAN_PHASES consecutive phase ends stays within MEAN_TOL of its final value
+  (the mean of the window's last MEAN_PHASES), so that no drift is left under the pattern.
+
+That phase end must leave the final band's FINAL_PHASES phase ends after it, or the window
+never shows the integrator settled. The final mean's distance from VCM is printed as a static
+error, not counted as settling. The end of the first active phase of the second integrator
+after the release is the earliest the integrators can count as settled.
 
 Each OTA's worst common-mode error is the largest distance from VCM at a phase end from the
 wake-up time on, over both wake-ups (review finding W4: the CMFB must land the CM at VCM).
@@ -22,8 +30,11 @@ from measure.waveform import read_wrdata, column, crossings
 
 VBP_TOL = 2e-3
 CM_TOL = 5e-3
-# phases at the end of a window that give the final common mode
-FINAL_PHASES = 5
+# phase ends at the end of a window whose least and largest give the final band
+FINAL_PHASES = 16
+# phase ends of the running mean, and how far it may lie from its final value
+MEAN_PHASES = 8
+MEAN_TOL = 2e-3
 # phase-end samples are read this long before the phase's falling edge
 BEFORE_END = 1e-9
 # bits compared between the two wake-ups
@@ -38,6 +49,25 @@ def settled_from(times, values, final, tol):
     if outside[-1] == len(values) - 1:
         raise ValueError("never settles inside the window")
     return times[outside[-1] + 1]
+
+
+def cm_settled_from(times, values):
+    """Earliest phase end from which the common mode keeps inside the final band and its running
+    mean stays at its final value; returns (time, final mean)."""
+    if len(values) < FINAL_PHASES:
+        raise ValueError(f"{len(values)} phase ends, too few for the final band of {FINAL_PHASES}")
+    final = values[-FINAL_PHASES:]
+    low, high = final.min() - CM_TOL, final.max() + CM_TOL
+    outside = np.nonzero((values < low) | (values > high))[0]
+    first_in_band = outside[-1] + 1 if len(outside) else 0
+    means = np.convolve(values, np.ones(MEAN_PHASES) / MEAN_PHASES, mode="valid")
+    final_mean = means[-1]
+    drifting = np.nonzero(np.abs(means - final_mean) > MEAN_TOL)[0]
+    first_steady = drifting[-1] + 1 if len(drifting) else 0
+    first = max(first_in_band, first_steady)
+    if first > len(values) - FINAL_PHASES:
+        raise ValueError("the common mode never settles inside the window")
+    return times[first], float(final_mean)
 
 
 def wake_window(data, vddd, start, stop):
@@ -76,15 +106,15 @@ def wake_window(data, vddd, start, stop):
     for phase, plus, minus in (("p1", "o1p", "o1n"), ("p2", "o2p", "o2n")):
         falls = crossings(t, column(data, f"v(xdut.{phase})"), vddd / 2, "fall")
         falls = falls[(falls > t_rst) & (falls < stop)]
-        if len(falls) < 4:
-            raise ValueError(f"too few {phase} phases after the release")
+        if len(falls) < FINAL_PHASES:
+            raise ValueError(f"{len(falls)} {phase} phase ends after the release, too few for the final band")
         at = falls - BEFORE_END
         cm = (np.interp(at, t, column(data, f"v(xdut.{plus})"))
               + np.interp(at, t, column(data, f"v(xdut.{minus})"))) / 2 - np.interp(at, t, vcm)
         ends.append((falls, cm))
-    finals = [float(np.median(cm[-FINAL_PHASES:])) for _, cm in ends]
-    t_int = max(settled_from(falls, cm, final, CM_TOL) for (falls, cm), final in zip(ends, finals))
-    t_int = max(t_int, ends[1][0][0])
+    settled = [cm_settled_from(falls, cm) for falls, cm in ends]
+    finals = [final for _, final in settled]
+    t_int = max(max(t for t, _ in settled), ends[1][0][0])
 
     t_woken = max(t_bias, t_int, t_rst)
     worst = []
