@@ -41,7 +41,7 @@ extracted netlist yet, and the behavioural model is not built. Each figure names
 | bias start-up after a 100 us ramp (<= 10 us) | startup.t_start_us | 0 | 0 | 0 | startup |
 | power-down current, VDDA (<= 2 uA) | pd.ipd_ua | 0.0034 | 0.0003 | 0.140 | pd |
 | wake-up from PD's fall, slower of two (<= 10 us) | wake.t_wake_us | 2.65 | 2.65 | **11.9** (both) | wake |
-| first-integrator settling at 220 ns (<= 0.5%) | settle.err_pct | 0.233 | 0.341 | 0.442 | settle |
+| first-integrator settling at 220 ns (<= 0.5%): first P1 after reset, schematic; fails on the extracted first integrator at two allowed conditions (below) | settle.err_pct | 0.233 | 0.341 | 0.442 | settle |
 | OTA PSRR at 10 kHz, nominal (>= 50 dB) | psrr.psrr_db | 98.3 | 79.9 | 116.7 | psrr |
 | OTA PSRR, worst of 10 mismatch samples (>= 50 dB) | psrr.psrr_db | 30 samples over the three corners: 56.6 at the worst (ss_cold) | | | psrr |
 | bitstream mean error at 0.25 FS (+-0.02) | dc.mean_err | -0.0033 | -0.0033 | -0.01 | dc |
@@ -70,7 +70,14 @@ The project's own rows, from the design review:
 | whole modulator: P1D after D valid (>= 0 ns) | order.p1d_after_d_ns | 16.8 | 14.8 | 19.0 | order |
 | worst output CM error of either OTA from the wake-up on (no row yet: review W4 is open) | wake.cm_worst_mv | 31.5 | 67.8 | 111.7 | wake |
 
-Figures in bold miss their limit. The stab figures come from the bench on the cells themselves, at the output CM that the CMFB gives (the old bench's figures and what moved them are in `doc/notes/ota-stab-on-cells.md`); at ff_hot OTA2's CMFB loop gain peaks at only 0.26 dB, so its 167.9 deg is the margin of a loop that barely has gain. The whole-modulator transient (320 cycles, 172 us) runs to
+Figures in bold miss their limit. The first-integrator settling row holds for the first P1 after
+reset at tt, ss_cold and ff_hot on the schematic, the only case the settle bench makes. It fails
+on the extracted first integrator in the whole modulator at slow transistors, 1.08 V and 105 C,
+for a P1 that restores an integrator state of about 0.55 of the reference, and at fast
+transistors, 1.32 V and 105 C with worst-case passives, since the step still rings at 220 ns
+(review W3, design review F1). Those runs were made outside the project's benches, which do not
+run the extracted netlist or those conditions yet (`signoff/pending`: layout_int1,
+corner_crossings). The stab figures come from the bench on the cells themselves, at the output CM that the CMFB gives (the old bench's figures and what moved them are in `doc/notes/ota-stab-on-cells.md`); at ff_hot OTA2's CMFB loop gain peaks at only 0.26 dB, so its 167.9 deg is the margin of a loop that barely has gain. The whole-modulator transient (320 cycles, 172 us) runs to
 the end in CI at every corner, in the three mismatch samples and at the three transfer inputs,
 at gear, reltol 1e-3 and a 10 ns step limit, so every bitstream row is judged there. Each run's
 record is refused if RST rises again after its release or DOUT changes later than 50 ns after a

@@ -3,8 +3,10 @@
 The findings are those of the plan's design review (`doc/design_review.rst`). For each we give
 the bench or test that answers it, its result at the corners where it was run, and what is not
 run yet. Every figure comes from the schematic (kit devices, junction areas, estimated wire
-loads) in ngspice 45, in the run named in the last column; nothing here is extracted or comes
-from a model.
+loads) in ngspice 45, in the run named in the last column; none is extracted or comes from a
+model. The failures on the extracted first integrator and at the range crossings (W3, and the
+list at the end) are stated in words, without figures: the project's benches did not make those
+runs.
 
 | finding | run that answers it | result | corners run |
 |---|---|---|---|
@@ -45,7 +47,7 @@ and the dc and R6 runs from signoff's own dc decks run to the end outside CI (ge
 
 | finding | run that answers it | result |
 |---|---|---|
-| W3 settling and OTA1's gain | `stab` (DC gain), `settle` | not repaired. OTA1's DC gain on the cells is 53.8/55.5/38.1 dB at tt/ss_cold/ff_hot (signoff sim of 2026-12-24, schematic), under the plan's 60 dB. In the records of the W4 attempt below, the first integrator's step at the first P1 after reset rings: at ss_cold the output passes 0.16 to 0.18 V at 100 ns and 0.18 to 0.21 V at 150 ns on its way to 0.150 V, so the settle figure at 220 ns rides on the ring's phase (`doc/notes/ota-output-cm.md`); the worst-window settle case is not built |
+| W3 settling and OTA1's gain | `stab` (DC gain), `settle` | not repaired. OTA1's DC gain on the cells is 53.8/55.5/38.1 dB at tt/ss_cold/ff_hot (signoff sim of 2026-12-24, schematic), under the plan's 60 dB. In the records of the W4 attempt below, the first integrator's step at the first P1 after reset rings: at ss_cold the output passes 0.16 to 0.18 V at 100 ns and 0.18 to 0.21 V at 150 ns on its way to 0.150 V, so the settle figure at 220 ns rides on the ring's phase (`doc/notes/ota-output-cm.md`); the worst-window settle case is not built. On the extracted first integrator, in runs outside the project's benches, settling fails at slow transistors, 1.08 V, 105 C for a state of about 0.55 of the reference, and at fast transistors, 1.32 V, 105 C with worst-case passives: the step still rings at 220 ns |
 | W4 output common mode | `wake` prints each OTA's worst CM error at a phase end from the wake-up on (cm1_worst_mv, cm2_worst_mv, cm_worst_mv, `tests/test_wake.py`); a design deck of both integrators | not repaired. A replica of each OTA for VCMB with a kick capacitor from ENB to CMC landed every CM within 8 mV and met wake_up at ff_hot (2.15 us), but first_integrator_settling then missed at ss_cold (0.56%) and two wake-ups differed in 8 of 20 bits at tt; not adopted, wake_up stays pending (`doc/notes/ota-output-cm.md`) |
 | W5 and W7 stab on a copy | `stab`, now a command bench (`measure/stab.py`) on lovis_int1 and lovis_int2 with their lovis_mod neighbours, the loop broken at the OTA's pins, the operating point from a four-cycle transient of the phases (`benches/int_phase.inc`) | margins 61.5/56.9/64.9 deg (OTA1), 82.0/83.8/84.9 deg (OTA2), CMFB 117.9/119.4/137.3 and 115.0/112.0/167.9 deg at tt/ss_cold/ff_hot (CI run of 2026-12-24, schematic; the same as its signoff sim); at ff_hot OTA2's CM loop gain peaks at 0.26 dB, so its margin says little (`doc/notes/ota-stab-on-cells.md`) |
 | W6 two documentation folders | the tree | one folder, `doc/`, with the design review table, these results and the design failure notes |
@@ -59,4 +61,7 @@ and the dc and R6 runs from signoff's own dc decks run to the end outside CI (ge
 - B2's noise run (.noise of OTA1 in its integrating configuration at ff_hot) belongs to the
   behavioural model, which is not built.
 - The corner crossings (slow and cold at high supply, fast and hot at low supply, passives
-  against transistors) are not run for any block.
+  against transistors) are not run by the project's benches. Runs outside them already show two
+  failures: first-integrator settling at fast transistors, 1.32 V, 105 C with worst-case
+  passives (W3), and OTA1's differential phase margin under 45 degrees at slow transistors,
+  1.08 V, -40 C with best-case passives. The other crossings are not run.
