@@ -40,7 +40,7 @@ extracted netlist yet, and the behavioural model is not built. Each figure names
 | OTA2 CMFB phase margin (>= 45 deg) | stab.pm_cm2_deg | 115.0 | 112.0 | 167.9 | stab |
 | bias start-up after a 100 us ramp (<= 10 us) | startup.t_start_us | 0 | 0 | 0 | startup |
 | power-down current, VDDA (<= 2 uA) | pd.ipd_ua | 0.0034 | 0.0003 | 0.140 | pd |
-| wake-up from PD's fall, slower of two (<= 10 us) | wake.t_wake_us | 2.65 | 2.65 | **11.9** (both) | wake |
+| wake-up from PD's fall, slower of two (<= 10 us) | wake.t_wake_us | 2.65 | 2.65 | 2.65 | wake |
 | first-integrator settling at 220 ns (<= 0.5%): first P1 after reset, schematic; fails on the extracted first integrator at two allowed conditions (below) | settle.err_pct | 0.233 | 0.341 | 0.442 | settle |
 | OTA PSRR at 10 kHz, nominal (>= 50 dB) | psrr.psrr_db | 98.3 | 79.9 | 116.7 | psrr |
 | OTA PSRR, worst of 10 mismatch samples (>= 50 dB) | psrr.psrr_db | 30 samples over the three corners: 56.6 at the worst (ss_cold) | | | psrr |
@@ -68,9 +68,15 @@ The project's own rows, from the design review:
 | whole modulator: CKC after P2's fall (>= 0 ns) | order.ckc_after_p2_ns | 0.27 | 0.33 | 0.26 | order |
 | whole modulator: D's change after P2's fall (>= 0 ns) | order.d_after_p2_ns | 3.25 | 4.99 | 2.47 | order |
 | whole modulator: P1D after D valid (>= 0 ns) | order.p1d_after_d_ns | 16.8 | 14.8 | 19.0 | order |
-| worst output CM error of either OTA from the wake-up on (no row yet: review W4 is open) | wake.cm_worst_mv | 31.5 | 67.8 | 111.7 | wake |
+| worst output CM error of either OTA from the wake-up on (no row yet: review W4 is open) | wake.cm_worst_mv | 31.5 | 67.8 | 112.5 | wake |
 
-Figures in bold miss their limit. The first-integrator settling row holds for the first P1 after
+Figures in bold miss their limit. The wake figures come from `signoff sim` of the wake bench at
+each corner on the committed cells (schematic, 2026-12-24), with the settling rule that
+`measure/wake.py` states: an integrator's output CM at its phase ends keeps a steady pattern
+that follows the loop's bits, so it counts as settled once every phase end stays inside the
+band of the window's last 16 and the mean of eight stays within 2 mV of its final value. At
+every corner the bias line VBP sets the wake-up (2.65 us); the integrators settle 1.15 to
+2.65 us after PD's fall, and OTA2's output CM does not drift. The first-integrator settling row holds for the first P1 after
 reset at tt, ss_cold and ff_hot on the schematic, the only case the settle bench makes. It fails
 on the extracted first integrator in the whole modulator at slow transistors, 1.08 V and 105 C,
 for a P1 that restores an integrator state of about 0.55 of the reference, and at fast

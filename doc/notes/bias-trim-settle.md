@@ -25,7 +25,7 @@ runs (schematic, 40-cycle profiles and signoff sim of the block benches) its PSP
 cycle were 3.9 to 4.8% below the landed cells at the three corners. The startup, bias, pd, psrr
 and stab rows held, with the worst PSRR mismatch sample at 51.8 dB (ss_cold), the bias current
 28.9 uA at tt and its power-down leakage 0.184 uA at ff_hot. wake.t_wake_us came out at
-3.15/3.40/2.65 us at tt/ss_cold/ff_hot. The ff_hot figure is not a repair of OTA2's common-mode
-drift: that drift moves by about 6 mV from cycle to cycle, so which phases measure/wake.py
-counts as settled shifts with small changes anywhere in the modulator. The settle bench and the
+3.15/3.40/2.65 us at tt/ss_cold/ff_hot, by the earlier wake rule, under which OTA1's steady
+common-mode pattern (several mV from cycle to cycle) decided which phases counted as settled, so
+that figure shifted with small changes anywhere in the modulator (`wake-cm-pattern.md`). The settle bench and the
 nine whole-modulator runs were not made with this cut, so it is not adopted either.

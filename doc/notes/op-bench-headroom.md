@@ -19,5 +19,5 @@ where the CMFB puts it) shows, at the committed cells:
   36 mV, then OTA2's output NMOS and the bias block's XMNTS at 86 to 87 mV.
 
 No cell was changed for these; the OTAs' case is finding W4 (VCMB), open in signoff/pending
-(wake_up). The op bench prints, per block, the least Vds - Vdsat and the number of devices out
+(output_cm). The op bench prints, per block, the least Vds - Vdsat and the number of devices out
 of saturation.

@@ -1,9 +1,11 @@
 # OTA output common mode off VCM (review W4, design review F2; open, one attempt recorded)
 
-What failed: OTA2's output common mode sat about 110 mV below VCM at ff_hot (OTA1 about
-40 mV), and after each wake-up it drifted for microseconds, which missed wake_up at ff_hot
-(11.9 us against 10 us) and left the first bits after two wake-ups different once the
-comparator lost its simulator loads (`comp-output-loads.md`).
+What failed: OTA2's output common mode sits about 110 mV below VCM at ff_hot (OTA1 about
+40 mV), which left the first bits after two wake-ups different once the comparator lost its
+simulator loads (`comp-output-loads.md`). OTA2's CM does not drift after a wake-up: it lies
+inside its steady band from 1.15 us after PD's fall at ff_hot. The 11.9 us wake-up once given
+here was set by OTA1's steady CM pattern under an earlier rule of `measure/wake.py`
+(`wake-cm-pattern.md`); wake_up is met, 2.65 us at every corner.
 
 Cause, in two parts, traced with a design deck of both integrator cells, the bias block and
 ideal phases, an ideal comparator closing the loop at zero input, 16 cycles, output CM read at
@@ -57,14 +59,15 @@ What those cells gave (signoff sim of the project's benches, whole modulator, sc
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| wake: slower wake-up (us) | 2.65 | 3.65 | 2.15 (was 11.9) |
+| wake: slower wake-up (us, the earlier wake rule) | 2.65 | 3.65 | 2.15 (the landed cells then 11.9) |
 | wake: worst output CM error from the wake-up on, either OTA (mV) | 5.2 | 2.4 | 7.7 (was about 110) |
 | wake: differing bits of the first 20 after two wake-ups | 8 | 6 | 0 |
 | settle: error at 220 ns (%, limit 0.5) | 0.19 | 0.56 | 0.36 |
 
 The same with 2.5 pF on VCMB gave 0, 0 and 0 differing bits, but 0.58% of settling error at
-ss_cold and a wake-up of 11.9 us at ff_hot, where OTA2's CM, 25 mV low, drifted. So the common
-mode lands at VCM, but two rows that hold today would miss, and the cells stay as they were.
+ss_cold and a wake-up of 11.9 us at ff_hot by the earlier wake rule, then read as OTA2's CM,
+25 mV low, drifting; that record was not read again under the present rule. So the common mode
+lands at VCM, but a row that holds today would miss, and the cells stay as they were.
 
 Why the settling row moves with the CM: at the first P1 after reset the first integrator's
 differential output rings. At ss_cold it passes 0.16 to 0.18 V at 100 ns and 0.18 to 0.21 V at
