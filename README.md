@@ -71,7 +71,8 @@ The project's own rows, from the design review:
 | worst output CM error of either OTA from the wake-up on (no row yet: review W4 is open) | wake.cm_worst_mv | 31.5 | 67.8 | 112.5 | wake |
 
 Figures in bold miss their limit. The wake figures come from `signoff sim` of the wake bench at
-each corner on the committed cells (schematic, 2026-12-24), with the settling rule that
+each corner on the committed cells (schematic, 2026-12-24; the CI run of commit 69e9d96, 57
+minutes on 8 cores, SIGNOFF OPEN, gave the same), with the settling rule that
 `measure/wake.py` states: an integrator's output CM at its phase ends keeps a steady pattern
 that follows the loop's bits, so it counts as settled once every phase end stays inside the
 band of the window's last 16 and the mean of eight stays within 2 mV of its final value. At
