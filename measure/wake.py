@@ -54,20 +54,14 @@ def settled_from(times, values, final, tol):
 def cm_settled_from(times, values):
     """Earliest phase end from which the common mode keeps inside the final band and its running
     mean stays at its final value; returns (time, final mean)."""
-    if len(values) < FINAL_PHASES:
-        raise ValueError(f"{len(values)} phase ends, too few for the final band of {FINAL_PHASES}")
     final = values[-FINAL_PHASES:]
-    low, high = final.min() - CM_TOL, final.max() + CM_TOL
-    outside = np.nonzero((values < low) | (values > high))[0]
-    first_in_band = outside[-1] + 1 if len(outside) else 0
+    centre, half = (final.max() + final.min()) / 2, (final.max() - final.min()) / 2 + CM_TOL
     means = np.convolve(values, np.ones(MEAN_PHASES) / MEAN_PHASES, mode="valid")
-    final_mean = means[-1]
-    drifting = np.nonzero(np.abs(means - final_mean) > MEAN_TOL)[0]
-    first_steady = drifting[-1] + 1 if len(drifting) else 0
-    first = max(first_in_band, first_steady)
-    if first > len(values) - FINAL_PHASES:
+    first = max(settled_from(times, values, centre, half),
+                settled_from(times[:len(means)], means, means[-1], MEAN_TOL))
+    if first > times[-FINAL_PHASES]:
         raise ValueError("the common mode never settles inside the window")
-    return times[first], float(final_mean)
+    return first, float(means[-1])
 
 
 def wake_window(data, vddd, start, stop):
