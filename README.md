@@ -72,19 +72,20 @@ The project's own rows, from the design review:
 
 Figures in bold miss their limit. The wake figures come from `signoff sim` of the wake bench at
 each corner on the committed cells (schematic, 2026-12-24; the CI run of commit 69e9d96, 57
-minutes on 8 cores, SIGNOFF OPEN, gave the same), with the settling rule that
-`measure/wake.py` states: an integrator's output CM at its phase ends keeps a steady pattern
-that follows the loop's bits, so it counts as settled once every phase end stays inside the
-band of the window's last 16 and the mean of eight stays within 2 mV of its final value. At
-every corner the bias line VBP sets the wake-up (2.65 us); the integrators settle 1.15 to
-2.65 us after PD's fall, and OTA2's output CM does not drift. The first-integrator settling row holds for the first P1 after
+minutes on 8 cores, SIGNOFF OPEN, gave the same), with the settling rule that `measure/wake.py`
+states: an integrator's output CM at its phase ends keeps a steady pattern that follows the
+loop's bits, so it counts as settled once every phase end stays inside the band of the window's
+last 16 and the mean of eight stays within 2 mV of its final value. At every corner the bias
+line VBP sets the wake-up (2.65 us); the integrators settle 1.15 to 2.65 us after PD's fall, and
+OTA2's output CM does not drift. The first-integrator settling row holds for the first P1 after
 reset at tt, ss_cold and ff_hot on the schematic, the only case the settle bench makes. It fails
 on the extracted first integrator in the whole modulator at slow transistors, 1.08 V and 105 C,
 for a P1 that restores an integrator state of about 0.55 of the reference, and at fast
 transistors, 1.32 V and 105 C with worst-case passives, since the step still rings at 220 ns
 (review W3, design review F1). Those runs were made outside the project's benches, which do not
 run the extracted netlist or those conditions yet (`signoff/pending`: layout_int1,
-corner_crossings). The stab figures come from the bench on the cells themselves, at the output CM that the CMFB gives (the old bench's figures and what moved them are in `doc/notes/ota-stab-on-cells.md`); at ff_hot OTA2's CMFB loop gain peaks at only 0.26 dB, so its 167.9 deg is the margin of a loop that barely has gain. The whole-modulator transient (320 cycles, 172 us) runs to
+corner_crossings).
+The stab figures come from the bench on the cells themselves, at the output CM that the CMFB gives (the old bench's figures and what moved them are in `doc/notes/ota-stab-on-cells.md`); at ff_hot OTA2's CMFB loop gain peaks at only 0.26 dB, so its 167.9 deg is the margin of a loop that barely has gain. The whole-modulator transient (320 cycles, 172 us) runs to
 the end in CI at every corner, in the three mismatch samples and at the three transfer inputs,
 at gear, reltol 1e-3 and a 10 ns step limit, so every bitstream row is judged there. Each run's
 record is refused if RST rises again after its release or DOUT changes later than 50 ns after a
